@@ -1,0 +1,39 @@
+PYTHON ?= python3
+CORES ?= $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")
+# signoff's -j is the smaller of the cores and the free memory in 3 GB slots
+JOBS ?= $(shell $(PYTHON) -c "import os; m = int(open('/proc/meminfo').read().split('MemAvailable:')[1].split()[0]) // (3 * 1024 * 1024); print(max(1, min(len(os.sched_getaffinity(0)), m)))")
+
+.PHONY: all setup size netlists benches layout build signoff test pytest pending
+
+all: setup build signoff
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+
+size:
+	$(PYTHON) -m flux_octet.size
+
+netlists:
+	$(PYTHON) -m flux_octet.cli netlists
+
+benches: netlists
+	$(PYTHON) -m flux_octet.cli benches
+
+layout:
+	$(PYTHON) -m flux_octet.layout
+
+build: netlists benches layout
+
+signoff: build
+	signoff run signoff/z8t.toml -j $(JOBS)
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: setup pytest build
+	status=0; signoff run signoff/z8t.toml -j $(JOBS) || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status

@@ -1,0 +1,87 @@
+from pathlib import Path
+
+import pytest
+
+from flux_octet.spice import runner
+
+DECK = """* runner check
+.lib {models} tt
+.param vdd=1.8
+vdd vdd 0 {{vdd}}
+r1 vdd mid 1k
+r2 mid 0 3k
+.control
+op
+let mid_mv = v(mid) * 1000
+echo "mid_mv = $&mid_mv"
+.endc
+.end
+"""
+
+
+def deck():
+    from flux_octet import kit
+    return DECK.format(models=kit.find().models)
+
+
+def test_parse_figures_reads_lines():
+    figures = runner.parse_figures("trip_mv = 333.5\nnoise line\nflipped = 0\n", ["trip_mv", "flipped"], Path("x.sp"))
+    assert figures == {"trip_mv": 333.5, "flipped": 0.0}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(runner.RunError, match="x.sp: no figure printed for flipped"):
+        runner.parse_figures("trip_mv = 333.5\n", ["trip_mv", "flipped"], Path("x.sp"))
+
+
+@pytest.mark.parametrize("line", ["trip_mv = ", "trip_mv = nan", "trip_mv = 3.3e-1V", "trip_mv = failed"])
+def test_garbled_figure_fails(line):
+    with pytest.raises(runner.RunError):
+        runner.parse_figures(line + "\n", ["trip_mv"], Path("x.sp"))
+
+
+def test_error_line_fails():
+    with pytest.raises(runner.RunError, match="could not find a valid modelname"):
+        runner.check_log("Error on line 12: could not find a valid modelname\n", Path("x.sp"))
+    with pytest.raises(runner.RunError):
+        runner.check_log(" meas dc trip when v(q)=v(qb) failed!\n", Path("x.sp"))
+
+
+def test_corner_header_sets_point():
+    text = runner.corner_header(deck(), "fs", 1.2, -40)
+    assert ".lib " in text and text.count(".lib ") == 1
+    assert " fs\n" in text
+    assert text.rstrip().endswith(".end")
+    assert ".temp -40\n.param vdd=1.2\n.end" in text
+
+
+def test_corner_header_mismatch_section():
+    text = runner.corner_header(deck(), "ff", 1.95, 125, seed=7)
+    assert " ff_mm\n" in text
+    assert ".option seed=7" in text
+
+
+def test_corner_header_needs_one_lib_line():
+    with pytest.raises(runner.RunError, match="exactly one .lib"):
+        runner.corner_header(deck().replace(".lib", "* .lib"), "tt", 1.8, 27)
+
+
+@pytest.mark.ngspice
+def test_run_deck_divider(tmp_path):
+    result = runner.run_deck(runner.corner_header(deck(), "tt", 1.2, 27), tmp_path / "run", owed=["mid_mv"])
+    assert result.figures["mid_mv"] == pytest.approx(900.0, rel=1e-6)
+    assert (tmp_path / "run" / ".spiceinit").is_file()
+
+
+@pytest.mark.ngspice
+def test_run_deck_error_names_deck(tmp_path):
+    broken = deck().replace("r2 mid 0 3k", "r2 mid 0 3k\nxbad mid 0 nosuchmodel")
+    with pytest.raises(runner.RunError, match="deck.sp"):
+        runner.run_deck(broken, tmp_path / "run", owed=["mid_mv"])
+
+
+def test_pool_size_is_bounded(monkeypatch):
+    monkeypatch.setattr(runner, "free_memory_gb", lambda: 0.5)
+    assert runner.pool_size(0.3) == 1
+    monkeypatch.setattr(runner, "free_memory_gb", lambda: 0.1)
+    assert runner.pool_size(0.3) == 1

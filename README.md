@@ -1,0 +1,36 @@
+# flux-octet
+
+flux-octet sizes, draws and characterises a zigzag 8T (Z8T) SRAM cell on SKY130 (`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` only). Sizes come from hand equations checked against ngspice, netlists and testbenches are rendered from Jinja2 templates, and the layout is drawn by generated Magic Tcl. The DRWB sense amplifier, the 16-row column and the 16x16 array follow in later releases; what is not built yet is listed in `signoff/pending`.
+
+## Setting up and running
+
+Two commands set up a fresh machine of the project's kind and run everything. The first runs the main job (install, build every netlist, testbench and layout, then sign off). The second passes the tests (install, pytest, the same build and a whole sign-off run, then the pending list).
+
+```
+make all
+make test
+```
+
+`.ci/run` installs the system packages it needs and runs `make test`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Python 3.11 with numpy, scipy, pandas, jinja2, spicelib, pytest | the package and its tests (`make setup` installs them) |
+| ngspice | every simulation, one thread per run |
+| Magic | drawing the layout from the generated Tcl |
+| `signoff` | the project's sign-off: KLayout and Magic DRC, Magic and netgen LVS, extraction, the specification rows on the extracted netlists, and the deliberate faults |
+| sky130A under `$PDK_ROOT` | models, Magic technology, DRC decks |
+
+`signoff run signoff/z8t.toml` is the sign-off. Its last line is its verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is on the pending list in `signoff/pending`, which `make test` prints.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `flux_octet/` | the package: kit and specification readers, device tables, hand models, sizing, netlist and testbench templates, the ngspice runner, the layout generator |
+| `design/sizes.toml` | device sizes, written by `make size` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest; `tests/cases/` holds inputs the project writes, `tests/fixtures/` files from elsewhere, `tests/faults/` the deliberate fault patches |
+| `doc/` | the reference manual |
