@@ -3,7 +3,7 @@ CORES ?= $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")
 # signoff's -j is the smaller of the cores and the free memory in 3 GB slots
 JOBS ?= $(shell $(PYTHON) -c "import os; m = int(open('/proc/meminfo').read().split('MemAvailable:')[1].split()[0]) // (3 * 1024 * 1024); print(max(1, min(len(os.sched_getaffinity(0)), m)))")
 
-.PHONY: all setup size netlists benches layout build signoff test pytest pending
+.PHONY: all setup size netlists benches layout build signoff test pytest pending corners mc
 
 all: setup build signoff
 
@@ -26,6 +26,14 @@ build: netlists benches layout
 
 signoff: build
 	signoff run signoff/z8t.toml -j $(JOBS)
+
+corners: netlists layout
+	signoff extract signoff/z8t.toml z8t_cell
+	$(PYTHON) -m flux_octet.corners corners -j $(CORES)
+
+mc: netlists layout
+	signoff extract signoff/z8t.toml z8t_cell
+	$(PYTHON) -m flux_octet.corners mc -j $(CORES)
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -83,9 +83,16 @@ def write_decks(folder: Path = DECKS) -> list:
     return paths
 
 
-def _stage_cell(sizes) -> Path:
-    """Write the cell netlist for these sizes once, under a name taken from its text."""
-    text = netlist.cell_netlist(sizes)
+def _stage_cell(sizes, netlist_path=None) -> Path:
+    """Write the cell netlist for these sizes, or a copy of `netlist_path`, once, under a name
+    taken from its text."""
+    if netlist_path is not None:
+        source = Path(netlist_path)
+        if not source.is_file():
+            raise runner.RunError(f"cell netlist {source} not found")
+        text = source.read_text()
+    else:
+        text = netlist.cell_netlist(sizes)
     digest = hashlib.sha1(text.encode()).hexdigest()[:10]
     path = RUNS / "cells" / digest / CELL_FILE
     if not path.is_file():
@@ -107,14 +114,16 @@ def run_folder(name: str, point, seed=None, tag: str = "", digest: str = "") -> 
     return RUNS / name / "_".join(parts)
 
 
-def run(name: str, point, seed=None, sizes=None, tag: str = "", **values) -> dict:
+def run(name: str, point, seed=None, sizes=None, tag: str = "", netlist_path=None,
+        **values) -> dict:
     """Run one bench at one point (and seed) for the given cell sizes and return its figures.
 
     `point` needs process, vdd and temp (a spec.Point will do). Runs that differ only in a
-    setting given through `values` must be told apart by `tag`.
+    setting given through `values` must be told apart by `tag`. A `netlist_path` (for example
+    the extracted cell) is staged in place of the netlist rendered from the sizes.
     """
     chosen = bench(name)
-    cell_path = _stage_cell(sizes)
+    cell_path = _stage_cell(sizes, netlist_path)
     folder = run_folder(name, point, seed, tag, cell_path.parent.name)
     deck = runner.corner_header(render(name, CELL_FILE, **values), point.process, point.vdd,
                                 point.temp, seed)
@@ -129,7 +138,8 @@ def run(name: str, point, seed=None, sizes=None, tag: str = "", **values) -> dic
     return figures
 
 
-def run_points(name: str, points, seeds=None, sizes=None, workers: int | None = None) -> list:
+def run_points(name: str, points, seeds=None, sizes=None, workers: int | None = None,
+               netlist_path=None) -> list:
     """Run a bench over points, and over seeds at each point, in a thread pool.
 
     The list follows the points in order, with every seed of a point next to each other.
@@ -138,5 +148,6 @@ def run_points(name: str, points, seeds=None, sizes=None, workers: int | None = 
     jobs = [(point, seed) for point in points for seed in (seeds if seeds is not None else [None])]
     workers = workers or runner.pool_size()
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = [pool.submit(run, name, point, seed, sizes) for point, seed in jobs]
+        futures = [pool.submit(run, name, point, seed, sizes, netlist_path=netlist_path)
+                   for point, seed in jobs]
         return [future.result() for future in futures]

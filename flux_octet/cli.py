@@ -26,6 +26,13 @@ def size(_args):
     sizemod.main([])
 
 
+def study(args):
+    from . import corners
+    status = corners.main([args.command])
+    if status:
+        raise SystemExit(status)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="flux-octet")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -33,6 +40,8 @@ def main(argv=None):
     commands.add_parser("benches", help="write build/benches").set_defaults(func=build_benches)
     commands.add_parser("layout", help="write build/layout, build/mag and build/gds").set_defaults(func=build_layout)
     commands.add_parser("size", help="write design/sizes.toml").set_defaults(func=size)
+    commands.add_parser("corners", help="cell benches over the 45-point grid").set_defaults(func=study)
+    commands.add_parser("mc", help="cell Monte Carlo study").set_defaults(func=study)
     args = parser.parse_args(argv)
     args.func(args)
     return 0
