@@ -13,6 +13,8 @@ make test
 
 `.ci/run` installs the system packages it needs and runs `make test`.
 
+Other targets: `make size` writes `design/sizes.toml` and the sizing report, and `make corners` and `make mc` run the cell's own corner and Monte Carlo studies (outside CI) and write their reports under `doc/reports/`.
+
 ## Tools
 
 | tool | used for |
