@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import ROOT, devices, spec as specmod
+from . import ROOT, devices, rst, spec as specmod
 from .blocks import cell as cellblock
 from .blocks.sizes import SIZES, Size
 from .hand import cell as hand
@@ -392,17 +392,6 @@ def sizes_text(sizes: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
-def _table(header, rows) -> list:
-    cells = [header] + [[str(item) for item in row] for row in rows]
-    widths_ = [max(len(row[i]) for row in cells) for i in range(len(header))]
-    rule = "  ".join("=" * width for width in widths_)
-    lines = [rule, "  ".join(item.ljust(width) for item, width in zip(header, widths_)).rstrip(), rule]
-    for row in cells[1:]:
-        lines.append("  ".join(item.ljust(width) for item, width in zip(row, widths_)).rstrip())
-    lines.append(rule)
-    return lines
-
-
 def report_text(choice: Choice, check: Check, model: HandModel, tt_devices) -> str:
     sizes = choice.sizes
     limits = model.limits
@@ -436,7 +425,7 @@ def report_text(choice: Choice, check: Check, model: HandModel, tt_devices) -> s
     }
     names = {role: " ".join(d.name for d in cellblock.DEVICE_TABLE if d.role == role)
              for role in cellblock.ROLES}
-    out += _table(["role", "devices", "W (um)", "L (um)", "fingers", "reason"],
+    out += rst.table(["role", "devices", "W (um)", "L (um)", "fingers", "reason"],
                   [[role, names[role], f"{sizes[role].w:g}", f"{sizes[role].l:g}",
                     sizes[role].nf, reasons[role]] for role in cellblock.ROLES])
     out += [""]
@@ -448,7 +437,7 @@ def report_text(choice: Choice, check: Check, model: HandModel, tt_devices) -> s
                      f"{option.sizes['pd'].w:g}", f"{option.write_mv[1]:.1f}",
                      f"{option.halfselect[1].z:.2f}",
                      "not known" if option.area_um2 is None else f"{option.area_um2:.2f}"])
-    out += _table(["PG W x fingers (um)", "PD W (um)", "worst hand trip (mV)",
+    out += rst.table(["PG W x fingers (um)", "PD W (um)", "worst hand trip (mV)",
                    "half-select margin (sigma)", "area (um2)"], rows)
     out += [""] + [note for note in choice.notes] + ([""] if choice.notes else [])
     out += [f"The hand read SNM must also be at least {limits.snm_min_mv + SNM_GUARD_MV:g} mV at "
@@ -484,7 +473,7 @@ def report_text(choice: Choice, check: Check, model: HandModel, tt_devices) -> s
         rows.append([role, f"{fit.w:g}/{fit.l:g}", f"{s.vth:.3f}", f"{s.kprime * 1e6:.1f}",
                      f"{s.lam:.3f}", f"{a.vth:.3f}", f"{a.alpha:.3f}", f"{a.b * 1e6:.2f}",
                      f"{a.dibl:.3f}", f"{a.gamma:.3f}", f"{w.vt:.3f}", f"{w.n:.2f}"])
-    out += _table(["role", "W/L (um)", "Vth sq (V)", "k' (uA/V2)", "lambda (1/V)",
+    out += rst.table(["role", "W/L (um)", "Vth sq (V)", "k' (uA/V2)", "lambda (1/V)",
                    "Vth ap (V)", "alpha", "B (uA/V^a)", "DIBL", "gamma (V^0.5)",
                    "Vt 100 nA (V)", "n"], rows)
     out += ["", "The alpha-power threshold is a fit parameter at zero drain bias and sits above "
@@ -501,7 +490,7 @@ def report_text(choice: Choice, check: Check, model: HandModel, tt_devices) -> s
         rows.append([point.label, f"{check.write_hand[point]:.1f}", f"{check.write_spice[point]:.1f}",
                      f"{deviation[point]:+.1f}", f"{check.snm_hand[point]:.1f}",
                      f"{check.snm_spice[point]:.1f}"])
-    out += _table(["point", "trip hand (mV)", "trip ngspice (mV)", "difference (mV)",
+    out += rst.table(["point", "trip hand (mV)", "trip ngspice (mV)", "difference (mV)",
                    "read SNM hand (mV)", "read SNM ngspice (mV)"], rows)
     out += ["", f"The worst write trip is {write_hand:.1f} mV by hand at {write_point.label} and "
             f"{write_spice:.1f} mV in ngspice at {spice_point.label}, against at least "
@@ -509,7 +498,7 @@ def report_text(choice: Choice, check: Check, model: HandModel, tt_devices) -> s
 
     flips = sum(check.flips)
     out += [f"The half-select hold was run over {len(check.flips)} seeds at {hold_point.label}.", ""]
-    out += _table(["figure", "hand", "ngspice"], [
+    out += rst.table(["figure", "hand", "ngspice"], [
         ["low node without mismatch (mV)", f"{1000 * hold.low_v:.1f}", f"{check.nominal_low_mv:.1f}"],
         ["highest low node over the seeds (mV)", "", f"{max(check.q_end_mv):.1f}"],
         ["stored-0 lobe (mV)", f"{1000 * hold.margin_v:.1f}", ""],
@@ -534,7 +523,7 @@ def report_text(choice: Choice, check: Check, model: HandModel, tt_devices) -> s
         point = next(p for p in model.write_points if p.process == process and p.temp == temp)
         trip = 1000 * hand.write_trip(model.devices(point), sizes_then, point.vdd).trip_v
         rows.append([f"{pu:g}", f"{pg:g}", f"{pd:g}", point.label, f"{trip:.1f}", f"{measured:g}"])
-    out += _table(["PU W (um)", "PG W (um)", "PD W (um)", "point", "hand trip (mV)",
+    out += rst.table(["PU W (um)", "PG W (um)", "PD W (um)", "point", "hand trip (mV)",
                    "measured trip (mV)"], rows)
     out += [""]
     rows = []
@@ -543,7 +532,7 @@ def report_text(choice: Choice, check: Check, model: HandModel, tt_devices) -> s
         expected = [hand.halfselect(model.devices(p), sizes_then, p.vdd, limits.seeds).expected_flips
                     for p in model.hold_points + model.watch_points]
         rows.append([f"{pg:g}", f"{pd:g}"] + [f"{value:.2g}" for value in expected] + [measured])
-    out += _table(["PG W (um)", "PD W (um)"]
+    out += rst.table(["PG W (um)", "PD W (um)"]
                   + [f"hand flips at {p.process}" for p in model.hold_points + model.watch_points]
                   + ["measured flips of 40"], rows)
     out += [""]
@@ -557,7 +546,7 @@ def report_text(choice: Choice, check: Check, model: HandModel, tt_devices) -> s
             "close enough to see which corners bind but not to judge the row.", ""]
     rows = [[p.label, f"{check.retention_hand[p]:.0f}", f"{check.retention_spice[p]:.0f}"]
             for p in model.retention_points]
-    out += _table(["point", "hand (mV)", "ngspice (mV)"], rows)
+    out += rst.table(["point", "hand (mV)", "ngspice (mV)"], rows)
     out += [""]
 
     out += ["Pull-up fault", "-------------", ""]
@@ -567,7 +556,7 @@ def report_text(choice: Choice, check: Check, model: HandModel, tt_devices) -> s
             f"below {limits.write_min_mv:g} mV.", ""]
     rows = [[p.label, f"{check.fault_hand[p]:.1f}", f"{check.fault_spice[p]:.1f}"]
             for p in model.write_points]
-    out += _table(["point", "hand (mV)", "ngspice (mV)"], rows)
+    out += rst.table(["point", "hand (mV)", "ngspice (mV)"], rows)
     out += [""]
     return "\n".join(out)
 

@@ -236,27 +236,13 @@ def test_missing_magic_fails(tmp_path, monkeypatch):
         write_cell(SIZES, build=tmp_path / "build")
 
 
-def test_magic_exit_status_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(fake_magic(tmp_path / "bin", "exit 3")) + os.pathsep + os.environ["PATH"])
-    with pytest.raises(MagicError, match="exited with 3"):
-        write_cell(SIZES, build=tmp_path / "build")
-
-
-def test_magic_that_writes_nothing_fails(tmp_path, monkeypatch):
-    body = f'echo "{magic.DONE}"; exit 0'
+@pytest.mark.parametrize("body, message", [
+    ("exit 3", "exited with 3"),
+    (f'echo "{magic.DONE}"; exit 0', "did not write"),
+    ("exit 0", "stopped before the end"),
+    (f'echo "Unrecognized layer: nothing"; echo "{magic.DONE}"; exit 0', "Unrecognized layer"),
+], ids=["exit status", "writes nothing", "stops early", "complaint"])
+def test_faulty_magic_fails(tmp_path, monkeypatch, body, message):
     monkeypatch.setenv("PATH", str(fake_magic(tmp_path / "bin", body)) + os.pathsep + os.environ["PATH"])
-    with pytest.raises(MagicError, match="did not write"):
-        write_cell(SIZES, build=tmp_path / "build")
-
-
-def test_magic_that_stops_early_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(fake_magic(tmp_path / "bin", "exit 0")) + os.pathsep + os.environ["PATH"])
-    with pytest.raises(MagicError, match="stopped before the end"):
-        write_cell(SIZES, build=tmp_path / "build")
-
-
-def test_magic_complaint_fails(tmp_path, monkeypatch):
-    body = f'echo "Unrecognized layer: nothing"; echo "{magic.DONE}"; exit 0'
-    monkeypatch.setenv("PATH", str(fake_magic(tmp_path / "bin", body)) + os.pathsep + os.environ["PATH"])
-    with pytest.raises(MagicError, match="Unrecognized layer"):
+    with pytest.raises(MagicError, match=message):
         write_cell(SIZES, build=tmp_path / "build")
