@@ -38,8 +38,8 @@ def test_deck_form(name):
 
 @pytest.mark.parametrize("name", ALL)
 def test_corner_header_swaps_section(name):
-    plain = runner.corner_header(benches.render(name), "ff", 1.95, 125)
-    mismatch = runner.corner_header(benches.render(name), "ff", 1.95, 125, seed=3)
+    plain = runner.corner_header(benches.render(name), "ff", 1.95, 125, expand=False)
+    mismatch = runner.corner_header(benches.render(name), "ff", 1.95, 125, seed=3, expand=False)
     assert runner.LIB_LINE.findall(plain)[0][1] == "ff" and "_mm" not in plain
     assert runner.LIB_LINE.findall(mismatch)[0][1] == "ff_mm"
     assert ".option seed=3" in mismatch and mismatch.count("_mm") == 1
@@ -123,3 +123,18 @@ def test_leakage_takes_larger_state_in_both_orders():
     for figures in (one_more, zero_more):
         assert figures["bit_leakage_na"] == max(figures["leak_one_na"], figures["leak_zero_na"])
         assert figures["bit_leakage_na"] > 0
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("seed", [None, 11])
+def test_expanded_section_gives_the_same_figure(tmp_path, seed):
+    cell_path = benches._stage_cell(SIZES)
+    point = Point("fs_cold", "fs", 1.2, -40)
+    deck = benches.render("write_trip", benches.CELL_FILE)
+    trips = []
+    for expand in (True, False):
+        text = runner.corner_header(deck, point.process, point.vdd, point.temp, seed, expand=expand)
+        result = runner.run_deck(text, tmp_path / f"expand_{expand}", ["trip_mv"], includes=[cell_path])
+        trips.append(result.figures["trip_mv"])
+    assert 250 < trips[0] < 450
+    assert trips[0] == trips[1]

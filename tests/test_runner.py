@@ -48,7 +48,7 @@ def test_error_line_fails():
 
 
 def test_corner_header_sets_point():
-    text = runner.corner_header(deck(), "fs", 1.2, -40)
+    text = runner.corner_header(deck(), "fs", 1.2, -40, expand=False)
     assert ".lib " in text and text.count(".lib ") == 1
     assert " fs\n" in text
     assert text.rstrip().endswith(".end")
@@ -56,9 +56,52 @@ def test_corner_header_sets_point():
 
 
 def test_corner_header_mismatch_section():
-    text = runner.corner_header(deck(), "ff", 1.95, 125, seed=7)
+    text = runner.corner_header(deck(), "ff", 1.95, 125, seed=7, expand=False)
     assert " ff_mm\n" in text
     assert ".option seed=7" in text
+
+
+def test_corner_header_expands_the_section():
+    text = runner.corner_header(deck(), "fs", 1.2, -40)
+    assert not runner.LIB_LINE.findall(text)
+    includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+    assert any(path.endswith("parameters_fet_fs.spice") for path in includes)
+    assert all(Path(path).is_absolute() and Path(path).is_file() for path in includes)
+    assert ".param MC_MM_SWITCH=0" in text
+    mismatch = runner.corner_header(deck(), "fs", 1.2, -40, seed=7)
+    assert ".param MC_MM_SWITCH=1" in mismatch and ".option seed=7" in mismatch
+
+
+def fake_library(tmp_path, body):
+    (tmp_path / "models.spice").write_text("* models\n")
+    library = tmp_path / "lib.spice"
+    library.write_text(body)
+    return library
+
+
+def test_section_expansion_resolves_paths(tmp_path):
+    from flux_octet import kit
+    library = fake_library(tmp_path, ".lib tt\n.param a=1\n* note\n.include models.spice\n.endl tt\n")
+    assert kit.expand_section(library, "tt") == [".param a=1", f".include {tmp_path / 'models.spice'}"]
+
+
+@pytest.mark.parametrize("body, message", [
+    (".lib ff\n.include models.spice\n.endl ff\n", "no section tt"),
+    (".lib tt\n.include models.spice\n", "no .endl"),
+    (".lib tt\n.include missing.spice\n.endl tt\n", "missing"),
+    (".lib tt\n.param a=1\n.endl tt\n", "includes no model file"),
+    (".lib tt\n.include models.spice\n.option garbled\n.endl tt\n", "does not expand"),
+])
+def test_section_expansion_fails_on_a_bad_library(tmp_path, body, message):
+    from flux_octet import kit
+    with pytest.raises(kit.KitError, match=message):
+        kit.expand_section(fake_library(tmp_path, body), "tt")
+
+
+def test_section_expansion_needs_the_library(tmp_path):
+    from flux_octet import kit
+    with pytest.raises(kit.KitError, match="not found"):
+        kit.expand_section(tmp_path / "none.spice", "tt")
 
 
 def test_corner_header_needs_one_lib_line():

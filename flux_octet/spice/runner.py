@@ -62,18 +62,28 @@ def check_log(text: str, deck: Path):
 
 
 def corner_header(deck: str, process: str, vdd: float, temp: float,
-                  seed: int | None = None, kit: kitmod.Kit | None = None) -> str:
+                  seed: int | None = None, kit: kitmod.Kit | None = None,
+                  expand: bool = True) -> str:
     """Set the deck's process section, supply and temperature for one of the project's own runs.
 
     A Monte Carlo run swaps the plain section for the _mm one and fixes the seed, so that the
-    committed decks never name a mismatch section themselves.
+    committed decks never name a mismatch section themselves. The section's own lines replace
+    the .lib line, because ngspice takes seconds to scan the whole library for one section.
     """
     kit = kit or kitmod.find()
     matches = LIB_LINE.findall(deck)
     if len(matches) != 1:
         raise RunError(f"deck must carry exactly one .lib line, found {len(matches)}")
     section = kit.section(process, mismatch=seed is not None)
-    deck = LIB_LINE.sub(f".lib {kit.models} {section}", deck, count=1)
+    if expand:
+        try:
+            lines = kit.section_lines(section)
+        except kitmod.KitError as error:
+            raise RunError(str(error)) from None
+        body = "\n".join([f"* models: section {section} of {kit.models}", *lines])
+    else:
+        body = f".lib {kit.models} {section}"
+    deck = LIB_LINE.sub(lambda _match: body, deck, count=1)
     lines = deck.splitlines()
     added = [f".temp {temp:g}", f".param vdd={vdd:g}"]
     if seed is not None:
