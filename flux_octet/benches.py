@@ -1,13 +1,14 @@
 """Bit-cell benches: the decks that signoff runs, and drivers for the project's own studies."""
 
 import hashlib
+import importlib
 import os
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import BUILD, butterfly, netlist
+from . import BUILD, netlist
 from . import kit as kitmod
 from .blocks import cell
 from .spice import env, runner
@@ -22,15 +23,19 @@ class Bench:
     name: str
     figures: tuple
     values: dict = field(default_factory=dict)
-    post: bool = False
+    post: str = ""
 
     @property
     def template(self) -> str:
         return f"{self.name}.sp.j2"
 
+    @property
+    def post_command(self) -> str:
+        return f"python3 -m {self.post}" if self.post else ""
+
 
 BENCHES = {bench.name: bench for bench in (
-    Bench("snm", ("read_snm_mv", "hold_snm_mv"), {"step": 0.001}, post=True),
+    Bench("snm", ("read_snm_mv", "hold_snm_mv"), {"step": 0.001}, post="flux_octet.butterfly"),
     Bench("write_trip", ("trip_mv",), {"step": 0.0005}),
     Bench("halfselect", ("flipped",), {"step": "1p", "open": "2n", "close": "2.02n", "stop": "4n"}),
     Bench("retention", ("drv_mv",), {"floor": 0.025, "resolution": 0.005, "lobe": 0.01,
@@ -41,8 +46,8 @@ BENCHES = {bench.name: bench for bench in (
 # second methods, run only by the project
 STUDIES = {bench.name: bench for bench in (
     Bench("seevinck", ("seevinck_read_snm_mv", "seevinck_hold_snm_mv"), {"points": 600}),
-    Bench("ncurve", ("ncurve_trip_mv",), {"step": 0.001, "below": 0.1, "resolution": 0.0005,
-                                         "passes": 24}),
+    Bench("ncurve_trip", ("ncurve_trip_mv",), {"step": 0.001, "below": 0.1,
+                                               "resolution": 0.0005, "passes": 24}),
 )}
 
 
@@ -131,11 +136,20 @@ def run(name: str, point, seed=None, sizes=None, tag: str = "", netlist_path=Non
     result = runner.run_deck(deck, folder, owed, includes=[cell_path])
     figures = dict(result.figures)
     if chosen.post:
-        try:
-            figures.update(butterfly.margins(folder, point.vdd))
-        except butterfly.ButterflyError as error:
-            raise runner.RunError(f"{result.deck}: {error}") from None
+        figures.update(post_figures(chosen, folder, point.vdd, result.deck))
+    missing = [name for name in chosen.figures if name not in figures]
+    if missing:
+        raise runner.RunError(f"{result.deck}: no figure for {', '.join(missing)}")
     return figures
+
+
+def post_figures(chosen: Bench, folder: Path, vdd: float, deck: Path) -> dict:
+    """Run a bench's post-processing in this process, as signoff runs it after the deck."""
+    module = importlib.import_module(chosen.post)
+    try:
+        return module.margins(folder, vdd)
+    except module.PostError as error:
+        raise runner.RunError(f"{deck}: {error}") from None
 
 
 def run_points(name: str, points, seeds=None, sizes=None, workers: int | None = None,

@@ -29,6 +29,9 @@ class ButterflyError(ValueError):
     pass
 
 
+PostError = ButterflyError
+
+
 @dataclass(frozen=True)
 class Curves:
     sweep: np.ndarray

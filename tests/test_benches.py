@@ -80,7 +80,7 @@ def test_read_snm_matches_seevinck():
 @pytest.mark.ngspice
 def test_write_trip_matches_ncurve():
     trip, ncurve = in_parallel((benches.run, ("write_trip", TT), {"tag": "pytest", "sizes": SIZES}),
-                               (benches.run, ("ncurve", TT), {"tag": "pytest", "sizes": SIZES}))
+                               (benches.run, ("ncurve_trip", TT), {"tag": "pytest", "sizes": SIZES}))
     assert 100 < trip["trip_mv"] < 1100
     assert trip["trip_mv"] == pytest.approx(ncurve["ncurve_trip_mv"], abs=2.0)
 
@@ -138,3 +138,14 @@ def test_expanded_section_gives_the_same_figure(tmp_path, seed):
         trips.append(result.figures["trip_mv"])
     assert 250 < trips[0] < 450
     assert trips[0] == trips[1]
+
+
+def test_signoff_benches_match_the_project_benches():
+    import tomllib
+    from flux_octet import ROOT
+    config = tomllib.loads((ROOT / "signoff" / "z8t.toml").read_text())
+    entries = {entry["name"]: entry for entry in config["bench"] if entry.get("cell") == "z8t_cell"}
+    assert set(entries) == set(benches.BENCHES)
+    for name, chosen in benches.BENCHES.items():
+        assert entries[name]["deck"] == f"build/benches/{name}.sp"
+        assert entries[name].get("post", "") == chosen.post_command
