@@ -3,7 +3,11 @@ CORES ?= $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")
 # signoff's -j is the smaller of the cores and the free memory in 3 GB slots
 JOBS ?= $(shell $(PYTHON) -c "import os; m = int(open('/proc/meminfo').read().split('MemAvailable:')[1].split()[0]) // (3 * 1024 * 1024); print(max(1, min(len(os.sched_getaffinity(0)), m)))")
 
-.PHONY: all setup size netlists benches layout build signoff test pytest pending corners mc
+SAMPLES ?= 40
+SA_SAMPLES ?= 1000
+
+.PHONY: all setup size netlists benches layout build signoff test pytest pending corners mc \
+	plots crossings hand
 
 all: setup build signoff
 
@@ -30,10 +34,23 @@ signoff: build
 corners: netlists layout
 	signoff extract signoff/z8t.toml z8t_cell
 	$(PYTHON) -m flux_octet.corners corners -j $(CORES)
+	$(PYTHON) -m flux_octet.corners corners --block drwb_sa -j $(CORES)
 
 mc: netlists layout
 	signoff extract signoff/z8t.toml z8t_cell
-	$(PYTHON) -m flux_octet.corners mc -j $(CORES)
+	$(PYTHON) -m flux_octet.corners mc -j $(CORES) --samples $(SAMPLES)
+	$(PYTHON) -m flux_octet.corners mc --block drwb_sa -j $(CORES) --samples $(SA_SAMPLES)
+
+plots: netlists layout
+	signoff extract signoff/z8t.toml z8t_cell
+	$(PYTHON) -m flux_octet.plots -j $(CORES) --samples $(SAMPLES)
+
+crossings: netlists layout
+	signoff extract signoff/z8t.toml z8t_cell drwb_sa
+	$(PYTHON) -m flux_octet.crossings
+
+hand: netlists
+	$(PYTHON) -m flux_octet.handcheck -j $(CORES)
 
 pytest:
 	$(PYTHON) -m pytest -q

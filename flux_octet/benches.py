@@ -1,4 +1,5 @@
-"""Bit-cell benches: the decks that signoff runs, and drivers for the project's own studies."""
+"""Testbenches of every block: the decks that signoff runs, and drivers for the project's own
+studies."""
 
 import hashlib
 import importlib
@@ -10,12 +11,21 @@ from pathlib import Path
 
 from . import BUILD, netlist
 from . import kit as kitmod
-from .blocks import cell
+from .blocks import cell, sa
 from .spice import env, runner
 
 DECKS = BUILD / "benches"
 RUNS = runner.RUNS / "benches"
 CELL_FILE = f"{cell.NAME}.spice"
+
+# each block's netlist, and the blocks whose netlists its benches include before its own
+NETLISTS = {cell.NAME: netlist.cell_netlist, sa.NAME: netlist.sa_netlist}
+INCLUDES = {cell.NAME: (), sa.NAME: ()}
+
+
+# a read of the SA slice: bitline capacitance of a 16-row column, phase edges in s, DOUT load
+SA_READ = {"cbl": "15f", "load": "20f", "edge": 20e-12, "release": 1e-9, "develop": 0.5e-9,
+           "resolve": 1.5e-9, "step": "5p"}
 
 
 @dataclass(frozen=True)
@@ -24,10 +34,15 @@ class Bench:
     figures: tuple
     values: dict = field(default_factory=dict)
     post: str = ""
+    block: str = cell.NAME
 
     @property
     def template(self) -> str:
         return f"{self.name}.sp.j2"
+
+    @property
+    def blocks(self) -> tuple:
+        return (*INCLUDES[self.block], self.block)
 
     @property
     def post_command(self) -> str:
@@ -41,6 +56,13 @@ BENCHES = {bench.name: bench for bench in (
     Bench("retention", ("drv_mv",), {"floor": 0.025, "resolution": 0.005, "lobe": 0.01,
                                      "points": 300, "passes": 24}),
     Bench("leakage", ("bit_leakage_na",)),
+    Bench("ncurve", ("svnm_mv", "sinm_ua", "wtv_mv", "wti_ua"), {"step": 0.001, "beyond": 0.1},
+          post="flux_octet.ncurve"),
+    Bench("sa_offset", ("offset_mv",), dict(SA_READ, window=0.5, resolution_mv=0.25, passes=24),
+          block=sa.NAME),
+    Bench("sa_kickback", ("kick_mv",), dict(SA_READ), block=sa.NAME),
+    Bench("sa_output", ("sae_dout_ns",), dict(SA_READ, hold=4e-9, precharge=1e-9, sensed_mv=50),
+          block=sa.NAME),
 )}
 
 # second methods, run only by the project
@@ -48,6 +70,11 @@ STUDIES = {bench.name: bench for bench in (
     Bench("seevinck", ("seevinck_read_snm_mv", "seevinck_hold_snm_mv"), {"points": 600}),
     Bench("ncurve_trip", ("ncurve_trip_mv",), {"step": 0.001, "below": 0.1,
                                                "resolution": 0.0005, "passes": 24}),
+    Bench("halfselect_snm", ("halfselect_snm_mv",), {"step": 0.001},
+          post="flux_octet.halfselect_snm"),
+    Bench("halfselect_mc", ("flips", "instances"), {"instances": 40, "step": "1p", "open": "2n",
+                                                    "close": "2.02n", "stop": "4n"}),
+    Bench("bitline_cap", ("rbl_ff",), {"rows": 16, "frequency": "1meg"}),
 )}
 
 
@@ -59,9 +86,9 @@ def bench(name: str) -> Bench:
     raise KeyError(f"no bench named {name!r}; known: {', '.join([*BENCHES, *STUDIES])}")
 
 
-def render(name: str, netlist: str = f"../netlists/{CELL_FILE}", kit: kitmod.Kit | None = None,
-           **values) -> str:
-    """Deck text of one bench, with the plain tt section and the cell included from `netlist`."""
+def render(name: str, folder: str = "../netlists", kit: kitmod.Kit | None = None, **values) -> str:
+    """Deck text of one bench, with the plain tt section and its block's netlists included
+    from `folder`."""
     chosen = bench(name)
     kit = kit or kitmod.find()
     settings = dict(chosen.values)
@@ -69,40 +96,45 @@ def render(name: str, netlist: str = f"../netlists/{CELL_FILE}", kit: kitmod.Kit
     if unknown:
         raise KeyError(f"bench {name} has no setting {', '.join(sorted(unknown))}")
     settings.update(values)
-    return env.render(chosen.template, models=kit.models, netlist=netlist, **settings)
+    paths = [f"{folder}/{block}.spice" if folder else f"{block}.spice" for block in chosen.blocks]
+    return env.render(chosen.template, models=kit.models, netlist=paths[-1], netlists=paths,
+                      **settings)
 
 
 def write_decks(folder: Path = DECKS) -> list:
-    """Write the signoff decks and the cell netlist that they include."""
+    """Write the signoff decks and the block netlists that they include."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    include = f"../netlists/{CELL_FILE}"
-    cell_path = (folder / include).resolve()
-    cell_path.parent.mkdir(parents=True, exist_ok=True)
-    cell_path.write_text(netlist.cell_netlist())
+    netlists = (folder / ".." / "netlists").resolve()
+    netlists.mkdir(parents=True, exist_ok=True)
+    for block in sorted({block for chosen in BENCHES.values() for block in chosen.blocks}):
+        (netlists / f"{block}.spice").write_text(NETLISTS[block]())
     paths = []
     for name in BENCHES:
         path = folder / f"{name}.sp"
-        path.write_text(render(name, include))
+        path.write_text(render(name))
         paths.append(path)
     return paths
 
 
-def _stage_cell(sizes, netlist_path=None) -> Path:
-    """Write the cell netlist for these sizes, or a copy of `netlist_path`, once, under a name
-    taken from its text."""
+def stage_netlist(block: str, sizes=None, netlist_path=None) -> Path:
+    """Write a block's netlist for these sizes, or a copy of `netlist_path`, once, under a
+    folder named from its text."""
+    if block not in NETLISTS:
+        raise runner.RunError(f"no netlist writer for block {block!r}")
     if netlist_path is not None:
         source = Path(netlist_path)
         if not source.is_file():
-            raise runner.RunError(f"cell netlist {source} not found")
+            raise runner.RunError(f"{block} netlist {source} not found")
         text = source.read_text()
     else:
-        text = netlist.cell_netlist(sizes)
+        text = NETLISTS[block](sizes)
     digest = hashlib.sha1(text.encode()).hexdigest()[:10]
-    path = RUNS / "cells" / digest / CELL_FILE
+    name = f"{block}.spice"
+    path = RUNS / "netlists" / digest / name
     if not path.is_file():
         path.parent.mkdir(parents=True, exist_ok=True)
-        partial = path.with_name(f"{CELL_FILE}.{os.getpid()}.{threading.get_ident()}")
+        partial = path.with_name(f"{name}.{os.getpid()}.{threading.get_ident()}")
         partial.write_text(text)
         os.replace(partial, path)
     return path
@@ -121,19 +153,24 @@ def run_folder(name: str, point, seed=None, tag: str = "", digest: str = "") -> 
 
 def run(name: str, point, seed=None, sizes=None, tag: str = "", netlist_path=None,
         **values) -> dict:
-    """Run one bench at one point (and seed) for the given cell sizes and return its figures.
+    """Run one bench at one point (and seed) and return its figures.
 
-    `point` needs process, vdd and temp (a spec.Point will do). Runs that differ only in a
-    setting given through `values` must be told apart by `tag`. A `netlist_path` (for example
-    the extracted cell) is staged in place of the netlist rendered from the sizes.
+    `sizes` and `netlist_path` (for example an extracted netlist) apply to the bench's own
+    block; the blocks it includes besides are rendered from the design sizes. `point` needs
+    process, vdd and temp (a spec.Point will do). Runs that differ only in a setting given
+    through `values` must be told apart by `tag`.
     """
     chosen = bench(name)
-    cell_path = _stage_cell(sizes, netlist_path)
-    folder = run_folder(name, point, seed, tag, cell_path.parent.name)
-    deck = runner.corner_header(render(name, CELL_FILE, **values), point.process, point.vdd,
+    staged = [stage_netlist(block) for block in chosen.blocks[:-1]]
+    staged.append(stage_netlist(chosen.block, sizes, netlist_path))
+    digest = staged[-1].parent.name
+    if len(staged) > 1:
+        digest = hashlib.sha1("".join(path.parent.name for path in staged).encode()).hexdigest()[:10]
+    folder = run_folder(name, point, seed, tag, digest)
+    deck = runner.corner_header(render(name, "", **values), point.process, point.vdd,
                                 point.temp, seed)
     owed = () if chosen.post else chosen.figures
-    result = runner.run_deck(deck, folder, owed, includes=[cell_path])
+    result = runner.run_deck(deck, folder, owed, includes=staged)
     figures = dict(result.figures)
     if chosen.post:
         figures.update(post_figures(chosen, folder, point.vdd, result.deck))

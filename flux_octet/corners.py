@@ -1,39 +1,61 @@
-"""The cell's own studies outside CI: every bench over the full grid, and its Monte Carlo."""
+"""Own studies of every block outside CI: its testbenches over the full grid, and its Monte Carlo."""
 
 import argparse
+import hashlib
 import math
-import statistics
+import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import BUILD, ROOT, benches, rst
+import pandas as pd
+
+from . import BUILD, ROOT, benches, netlist, rst
+from . import devices as devicemod
 from . import spec as specmod
-from .blocks import cell
+from .blocks import cell, sa
+from .blocks import sizes as sizesmod
+from .blocks.sizes import SizeError
+from .hand import cell as handcell
+from .hand import sa as handsa
 from .kit import PROCESSES, KitError
-from .spice import runner
+from .spice import env, runner
 
 EXTRACTED = BUILD / "extracted" / f"{cell.NAME}.spice"
 REPORTS = ROOT / "doc" / "reports"
 EXTRACT_COMMAND = f"signoff extract signoff/z8t.toml {cell.NAME}"
+PORTS = {cell.NAME: cell.PORTS, sa.NAME: sa.PORTS}
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 SUPPLIES = (1.2, 1.8, 1.95)
 CROSSINGS = (("ss", 1.2, -40.0), ("ff", 1.2, 125.0))
 GRID_BENCHES = ("snm", "write_trip", "retention", "leakage", "halfselect")
 
-SEEDS = tuple(range(1, 41))
+SAMPLES = 40
+SEEDS = tuple(range(1, SAMPLES + 1))
 HALFSELECT_SUPPLY = 1.95
 HALFSELECT_TEMP = 125.0
 HALFSELECT_ORDER = ("ff", "sf", "tt", "ss", "fs")
+# six decks of 40 copies for every 40 seeds, so 240 half-select samples by default
+HALFSELECT_DECKS_PER_40 = 6
 WRITE_PROCESS = "fs"
 WRITE_SUPPLY = 1.2
 WRITE_TEMPS = (-40.0, 125.0)
+READ_SUPPLY = 1.2
+HAND_TEMP = -40.0
+MC_BENCHES = ("halfselect", "halfselect_mc", "write_trip", "snm", "halfselect_snm")
+# the Pelgrom sigma must land within 30 % of the simulated one, which catches a factor of 2
+HAND_SIGMA_TOLERANCE = 0.3
+ARRAY_CELLS = 256
 
 LOW = "low"
 HIGH = "high"
+# the value farthest from zero, for a figure bounded on both sides
+MAGNITUDE = "magnitude"
+WORSE = (LOW, HIGH, MAGNITUDE)
 
 
 class StudyError(RuntimeError):
@@ -57,6 +79,8 @@ class Figure:
             return f"{value:.1f}"
         if self.unit == "nA":
             return f"{value:.3g}"
+        if self.unit == "ns":
+            return f"{value:.3f}"
         return f"{value:g}"
 
 
@@ -70,6 +94,22 @@ FIGURES = (
     Figure("halfselect", "q_end_mv", HIGH, "mV"),
 )
 
+SA_SAMPLES = 1000
+SA_CORNERS = ("tt", "ss_hot")
+SA_GRID_BENCHES = ("sa_offset", "sa_kickback", "sa_output")
+SA_FIGURES = (
+    Figure("sa_offset", "offset_mv", MAGNITUDE, "mV", "sa_offset_systematic"),
+    Figure("sa_kickback", "kick_mv", HIGH, "mV", "kickback"),
+    Figure("sa_output", "sae_dout_ns", HIGH, "ns"),
+)
+# signoff judges the offset sigma over this many seeds
+SA_SIGNOFF_SEEDS = 40
+# a gate source of this size stands for a threshold shift of the opposite sign
+SHIFT_V = 0.02
+# device, its gate net and the sign of the gate source that makes the device stronger
+SHIFTED = {"latch_n0": ("N0", "INB", 1), "latch_p": ("P0", "INB", -1), "rs": ("PG0", "RS_B", -1)}
+BITLINE_CORNERS = ("tt", "ss_hot", "ff_cold")
+
 
 @dataclass(frozen=True)
 class Summary:
@@ -80,6 +120,12 @@ class Summary:
     least_at: object
     greatest: float
     greatest_at: object
+
+    def margin(self, bound: float = 0.0) -> float:
+        """Distance of the mean above a lower bound, in sigmas."""
+        if not self.sigma > 0:
+            raise StudyError("the samples have no spread, so they carry no mismatch")
+        return (self.mean - bound) / self.sigma
 
 
 @dataclass(frozen=True)
@@ -93,9 +139,61 @@ class RunInfo:
 
     def sentence(self, netlist: str) -> str:
         state = " with uncommitted changes in the working tree" if self.dirty else ""
+        workers = "1 worker" if self.workers == 1 else f"{self.workers} workers"
         return (f"``{self.command}`` made this page at commit {self.commit}{state}. It ran "
-                f"{self.runs} ngspice runs of {netlist} on {self.workers} workers in "
-                f"{self.minutes:.1f} min.")
+                f"{self.runs} ngspice runs of {netlist} on {workers} in {self.minutes:.1f} min.")
+
+
+@dataclass(frozen=True)
+class HandSigma:
+    """Pelgrom sigma of the write trip: one entry (device, sigma Vth, trip change) per device."""
+    point: object
+    trip_mv: float
+    devices: tuple
+
+    @property
+    def sigma_mv(self) -> float:
+        return math.sqrt(sum(change ** 2 for _, _, change in self.devices))
+
+
+@dataclass
+class MonteCarlo:
+    """Every sample of make mc; each dict maps a point to its (seed, figures) pairs."""
+    seeds: tuple
+    halfselect: dict
+    hold: dict
+    butterfly: dict
+    write: dict
+    read_grid: list
+    read: dict
+    hand: HandSigma
+
+
+@dataclass(frozen=True)
+class Source:
+    """Netlist of a block's runs: a file (an extraction), or the schematic of some sizes."""
+    block: str
+    path: Path | None = None
+    sizes: dict | None = None
+    label: str = ""
+
+    def run_points(self, name: str, points, seeds=None, workers: int | None = None) -> list:
+        return benches.run_points(name, points, seeds=seeds, sizes=self.sizes, workers=workers,
+                                  netlist_path=self.path)
+
+
+@dataclass
+class SaMonteCarlo:
+    """make mc of the SA slice; offset and nominal map a point to its (seed, figures) pairs
+    and to its figures without mismatch."""
+    seeds: tuple
+    offset: dict
+    nominal: dict
+    hand: object
+    shifts: dict
+    bitline: list
+    cbl_ff: float
+    label: str
 
 
 # grid and inputs
@@ -109,20 +207,42 @@ def crossing_points() -> list:
     return [specmod.Point(process, process, vdd, temp) for process, vdd, temp in CROSSINGS]
 
 
-def check_netlist(path: Path = EXTRACTED) -> Path:
-    """Fail unless `path` holds the cell's subcircuit with its ports in the schematic's order."""
+def seeds_for(samples: int) -> tuple:
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+        raise StudyError(f"SAMPLES={samples!r}: at least 2 seeds are needed for a sigma")
+    return tuple(range(1, samples + 1))
+
+
+def halfselect_decks(samples: int) -> int:
+    """Decks of the many-copy half-select bench for a count of seeds."""
+    seeds_for(samples)
+    return math.ceil(HALFSELECT_DECKS_PER_40 * samples / 40)
+
+
+def mc_command(samples: int) -> str:
+    return "make mc" if samples == SAMPLES else f"make mc SAMPLES={samples}"
+
+
+def extracted(block: str = cell.NAME) -> Path:
+    return BUILD / "extracted" / f"{block}.spice"
+
+
+def check_netlist(path: Path = EXTRACTED, block: str = cell.NAME) -> Path:
+    """Fail unless `path` holds the block's subcircuit with its ports in the schematic's order."""
     path = Path(path)
+    if block not in PORTS:
+        raise StudyError(f"no study for block {block!r}")
     if not path.is_file():
-        raise StudyError(f"extracted netlist {path} not found; run {EXTRACT_COMMAND} first "
-                         "(make corners and make mc do)")
-    wanted = [cell.NAME.lower(), *(port.lower() for port in cell.PORTS)]
+        raise StudyError(f"extracted netlist {path} not found; run signoff extract "
+                         f"signoff/z8t.toml {block} first (make corners and make mc do)")
+    wanted = [block.lower(), *(port.lower() for port in PORTS[block])]
     for line in path.read_text().splitlines():
         fields = line.split()
         if fields and fields[0].lower() == ".subckt":
             if [field.lower() for field in fields[1:]] == wanted:
                 return path
             raise StudyError(f"{path}: subcircuit line {line.strip()!r} is not "
-                             f"{cell.NAME} {' '.join(cell.PORTS)}")
+                             f"{block} {' '.join(PORTS[block])}")
     raise StudyError(f"{path}: no .subckt line")
 
 
@@ -150,31 +270,42 @@ def value_of(figures: dict, name: str, where) -> float:
     return float(value)
 
 
+def values(samples, name: str) -> tuple:
+    """(keys, pandas Series of the figure by position) of (key, figures) pairs."""
+    samples = list(samples)
+    keys = [key for key, _ in samples]
+    return keys, pd.Series([value_of(figures, name, key) for key, figures in samples],
+                           dtype=float)
+
+
 def worst(samples, name: str, worse: str) -> tuple:
     """Return (value, key) of the worst figure over (key, figures) pairs; ties keep the first."""
     samples = list(samples)
     if not samples:
         raise StudyError(f"no runs to pick the worst {name} from")
-    if worse not in (LOW, HIGH):
-        raise StudyError(f"worse must be {LOW!r} or {HIGH!r}, not {worse!r}")
-    values = [(value_of(figures, name, key), key) for key, figures in samples]
-    pick = min if worse == LOW else max
-    return pick(values, key=lambda item: item[0])
+    if worse not in WORSE:
+        raise StudyError(f"worse must be one of {', '.join(map(repr, WORSE))}, not {worse!r}")
+    keys, series = values(samples, name)
+    if worse == MAGNITUDE:
+        position = int(series.abs().idxmax())
+    else:
+        position = int(series.idxmin() if worse == LOW else series.idxmax())
+    return float(series.iloc[position]), keys[position]
 
 
 def summarize(samples, name: str) -> Summary:
     samples = list(samples)
     if len(samples) < 2:
         raise StudyError(f"{name}: {len(samples)} sample(s), at least 2 are needed for a sigma")
-    least, least_at = worst(samples, name, LOW)
-    greatest, greatest_at = worst(samples, name, HIGH)
-    values = [value_of(figures, name, key) for key, figures in samples]
-    return Summary(len(values), statistics.fmean(values), statistics.stdev(values),
-                   least, least_at, greatest, greatest_at)
+    keys, series = values(samples, name)
+    least, most = int(series.idxmin()), int(series.idxmax())
+    return Summary(len(series), float(series.mean()), float(series.std(ddof=1)),
+                   float(series.iloc[least]), keys[least], float(series.iloc[most]), keys[most])
 
 
 def count_below(samples, name: str, bound: float) -> int:
-    return sum(value_of(figures, name, key) < bound for key, figures in samples)
+    _, series = values(samples, name)
+    return int((series < bound).sum())
 
 
 def count_flips(samples) -> int:
@@ -185,6 +316,54 @@ def count_flips(samples) -> int:
             raise StudyError(f"{key}: flipped = {value:g} is neither 0 nor 1")
         flips += int(value)
     return flips
+
+
+def count_instance_flips(samples, instances: int) -> tuple:
+    """(flips, samples) over decks of the many-copy bench, each deck owing `instances` copies."""
+    flips = total = 0
+    for key, figures in samples:
+        copies = value_of(figures, "instances", key)
+        flipped = value_of(figures, "flips", key)
+        if copies != instances:
+            raise StudyError(f"{key}: the deck judged {copies:g} copies, expected {instances}")
+        if flipped != int(flipped) or not 0 <= flipped <= copies:
+            raise StudyError(f"{key}: flips = {flipped:g} is not a count of {copies:g} copies")
+        flips += int(flipped)
+        total += int(copies)
+    if not total:
+        raise StudyError("no half-select decks to count")
+    return flips, total
+
+
+def arrays_clear(margin: float, cells: int = ARRAY_CELLS) -> float:
+    """Share of arrays of `cells` cells with no cell below the bound, for a normal spread."""
+    below = 0.5 * math.erfc(margin / math.sqrt(2))
+    return (1.0 - below) ** cells
+
+
+def hand_write_sigma(devices, sizes, vdd: float, point=None) -> HandSigma:
+    """Write-trip sigma from the hand equation: each latch device is shifted by plus and minus
+    its Pelgrom sigma, and the changes add as a root sum of squares."""
+    try:
+        nominal = handcell.write_trip(devices, sizes, vdd).trip_v
+        entries = []
+        for name, sigma in handcell.latch_sigmas(sizes).items():
+            up = handcell.write_trip(devices, sizes, vdd, {name: sigma}).trip_v
+            down = handcell.write_trip(devices, sizes, vdd, {name: -sigma}).trip_v
+            entries.append((name, 1000 * sigma, 1000 * (up - down) / 2))
+    except (handcell.CellError, ValueError, KeyError) as error:
+        raise StudyError(f"hand write trip: {error}") from None
+    for name, _, change in entries:
+        if not math.isfinite(change):
+            raise StudyError(f"hand write trip: change for {name} is not finite")
+    return HandSigma(point, 1000 * nominal, tuple(entries))
+
+
+def hand_agrees(hand_sigma: float, simulated_sigma: float,
+                tolerance: float = HAND_SIGMA_TOLERANCE) -> bool:
+    if not (simulated_sigma > 0 and hand_sigma > 0):
+        raise StudyError("a sigma of zero cannot be compared")
+    return abs(hand_sigma - simulated_sigma) <= tolerance * simulated_sigma
 
 
 # judging against the rows
@@ -248,8 +427,8 @@ def verdict(spec, row, samples, figure: Figure) -> str:
 def worst_place(samples, figure: Figure) -> tuple:
     """Worst value and where; a value shared by every sample has no single place."""
     value, point = worst(samples, figure.name, figure.worse)
-    if len(samples) > 1 and all(value_of(figures, figure.name, key) == value
-                                for key, figures in samples):
+    _, series = values(samples, figure.name)
+    if len(samples) > 1 and bool((series == value).all()):
         return value, "every point"
     return value, point.label
 
@@ -261,6 +440,37 @@ def at_point(samples, point) -> tuple:
     if len(here) != 1:
         raise StudyError(f"{len(here)} runs at {point.label}, expected exactly one")
     return here[0]
+
+
+def hold_processes(spec) -> list:
+    """Processes at which the half-select row is judged, in the report's order."""
+    judged = {point.process for point in spec.points("halfselect_hold")}
+    return [process for process in HALFSELECT_ORDER if process in judged]
+
+
+def one_point(grouped: dict, process: str, what: str):
+    matches = [point for point in grouped if point.process == process]
+    if len(matches) != 1:
+        raise StudyError(f"{len(matches)} {what} points at {process}")
+    return matches[0]
+
+
+# tables
+
+def table(frame: pd.DataFrame) -> list:
+    """reStructuredText lines of a pandas table, through the project's table writer."""
+    return rst.table([str(column) for column in frame.columns],
+                     frame.astype(str).values.tolist())
+
+
+def signed(value: float) -> str:
+    text = f"{value:+.1f}"
+    return "0.0" if text in ("+0.0", "-0.0") else text
+
+
+def listing(items) -> str:
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
 
 # reports
@@ -297,9 +507,10 @@ def corners_text(spec, results: dict, info: RunInfo) -> str:
             if not at_supply:
                 raise StudyError(f"no runs of {figure.bench} at {vdd:g} V")
             value, place = worst_place(at_supply, figure)
-            rows.append([figure.key, f"{vdd:g}", figure.text(value), place, bound_text(row),
-                         verdict(spec, row, at_supply, figure)])
-    out += rst.table(["figure", "VDD (V)", "worst", "point", "bound", "verdict"], rows)
+            rows.append({"figure": figure.key, "VDD (V)": f"{vdd:g}", "worst": figure.text(value),
+                         "point": place, "bound": bound_text(row),
+                         "verdict": verdict(spec, row, at_supply, figure)})
+    out += table(pd.DataFrame(rows))
     out += ["", "Values are in mV except ``bit_leakage_na`` (nA) and ``flipped`` (0 or 1).", ""]
     for figure in FIGURES:
         row = row_of(spec, figure)
@@ -324,8 +535,9 @@ def corners_text(spec, results: dict, info: RunInfo) -> str:
             state = verdict(spec, row, [here], figure)
             if state in ("not met", "information, bound not held"):
                 broken.append(f"{figure.key} at {crossing.label}")
-            rows.append([crossing.label, figure.key, figure.text(value), bound_text(row), state])
-    out += rst.table(["point", "figure", "value", "bound", "verdict"], rows)
+            rows.append({"point": crossing.label, "figure": figure.key,
+                         "value": figure.text(value), "bound": bound_text(row), "verdict": state})
+    out += table(pd.DataFrame(rows))
     out += [""]
     if broken:
         out += [f"A bound is not held at a crossing: {', '.join(broken)}.", ""]
@@ -344,127 +556,569 @@ def corners_text(spec, results: dict, info: RunInfo) -> str:
     return "\n".join(out)
 
 
-def mc_text(spec, halfselect: dict, write: dict, info: RunInfo) -> str:
-    """Page for the Monte Carlo; both dicts map a point to its (seed, figures) pairs."""
+def mc_text(spec, study: MonteCarlo, info: RunInfo) -> str:
+    """Page for the Monte Carlo."""
     hold = spec.row("halfselect_hold")
     trip_row = spec.row("write_trip")
-    if trip_row.min is None:
-        raise StudyError("row write_trip has no lower bound")
-    judged = {point.process for point in spec.points(hold.name)}
+    read_row = spec.row("read_snm")
+    for row in (trip_row, read_row):
+        if row.min is None:
+            raise StudyError(f"row {row.name} has no lower bound")
+    judged = hold_processes(spec)
+    seeds = study.seeds
+    first, last = seeds[0], seeds[-1]
+    instances = benches.bench("halfselect_mc").values["instances"]
 
     out = [".. generated by flux_octet.corners (make mc, python3 -m flux_octet.corners mc); "
            "do not edit by hand", ""]
     out += rst.title("Bit-cell Monte Carlo")
     out += [f"Every sample is its own ngspice run of the extracted ``z8t_cell`` on the kit's "
-            f"mismatch section of its process, with a fixed seed from {SEEDS[0]} to {SEEDS[-1]}. "
-            + info.sentence("the extracted cell"), ""]
+            f"mismatch section of its process, with a fixed seed from {first} to {last}, except "
+            f"the half-select decks, which place {instances} copies of the cell in one run so "
+            "that each copy draws its own mismatch. " + info.sentence("the extracted cell"), ""]
 
+    # write trip
+    out += rst.title("Write trip", "-")
+    out += [f"The write_trip testbench sweeps WBL down with WWL at VDD until Q and QB cross, here "
+            f"at {WRITE_PROCESS}, {WRITE_SUPPLY:g} V, the write-worst process. The row "
+            f"({bound_text(trip_row)}) judges the trip without mismatch, so the count of seeds "
+            "below its bound is for information. The margin is the mean less the bound, in "
+            f"sigmas, and the last column is the share of {ARRAY_CELLS}-cell arrays that would "
+            "keep every cell above the bound if the spread were normal.", ""]
+    rows = []
+    cold = None
+    for point, samples in study.write.items():
+        trip = summarize(samples, "trip_mv")
+        margin = trip.margin(trip_row.min)
+        if point.temp == HAND_TEMP:
+            cold = trip
+        rows.append({"point": point.label, "mean (mV)": f"{trip.mean:.1f}",
+                     "sigma (mV)": f"{trip.sigma:.1f}", "worst (mV)": f"{trip.least:.1f}",
+                     "seed": trip.least_at,
+                     f"below {trip_row.min:g} mV": f"{count_below(samples, 'trip_mv', trip_row.min)}"
+                                                   f" of {trip.count}",
+                     "margin (sigma)": f"{margin:.2f}",
+                     "arrays clear": f"{100 * arrays_clear(margin):.1f} %"})
+    if cold is None:
+        raise StudyError(f"no write-trip samples at {HAND_TEMP:g} C for the hand comparison")
+    out += table(pd.DataFrame(rows))
+    out += ["", "Sigma is the sample standard deviation over the seeds.", ""]
+
+    # hand sigma
+    hand = study.hand
+    out += rst.title("Write-trip sigma by hand", "-")
+    out += [f"The second method for the sigma is the alpha-power hand equation of the write trip "
+            f"at {hand.point.label}, with device parameters fitted to ngspice sweeps at that "
+            "point. Each latch device is shifted by plus and minus its Pelgrom threshold sigma "
+            "(3.356 mV um over sqrt(WL) with the kit's size factors for the nfets, 5.856 mV um "
+            "over sqrt(WL) for the pfets), and the changes of the trip add as a root sum of "
+            f"squares. The hand trip without mismatch is {hand.trip_mv:.1f} mV.", ""]
+    rows = [{"device": name, "sigma Vth (mV)": f"{sigma:.1f}",
+             "trip change per sigma (mV)": signed(change)} for name, sigma, change in hand.devices]
+    out += table(pd.DataFrame(rows))
+    agrees = hand_agrees(hand.sigma_mv, cold.sigma)
+    ratio = hand.sigma_mv / cold.sigma
+    out += ["", f"The hand sigma is {hand.sigma_mv:.1f} mV against {cold.sigma:.1f} mV over the "
+            f"seeds, a ratio of {ratio:.2f}, which is "
+            + ("within" if agrees else "outside")
+            + f" the {100 * HAND_SIGMA_TOLERANCE:.0f} % that the comparison allows.", ""]
+
+    # read SNM
+    read_point, read_samples = one_entry(study.read, "read SNM")
+    nominal, nominal_point = worst(study.read_grid, "read_snm_mv", LOW)
+    if nominal_point != read_point:
+        raise StudyError(f"read SNM seeds ran at {read_point.label}, but the worst nominal point "
+                         f"is {nominal_point.label}")
+    snm = summarize(read_samples, "read_snm_mv")
+    out += rst.title("Read SNM", "-")
+    out += [f"The snm testbench ran without mismatch at the {len(study.read_grid)} points of "
+            f"{READ_SUPPLY:g} V, and the read SNM was least at {read_point.label} "
+            f"({nominal:.1f} mV). The seeds ran there. The margin is the mean less the row's "
+            f"bound ({bound_text(read_row)}), in sigmas.", ""]
+    rows = [{"point": read_point.label, "nominal (mV)": f"{nominal:.1f}",
+             "mean (mV)": f"{snm.mean:.1f}", "sigma (mV)": f"{snm.sigma:.1f}",
+             "worst (mV)": f"{snm.least:.1f}", "seed": snm.least_at,
+             f"below {read_row.min:g} mV": f"{count_below(read_samples, 'read_snm_mv', read_row.min)}"
+                                           f" of {snm.count}",
+             "margin (sigma)": f"{snm.margin(read_row.min):.2f}"}]
+    out += table(pd.DataFrame(rows))
+    out += [""]
+
+    # half-select hold
+    judged_text = listing(judged)
     out += rst.title("Half-select hold", "-")
     out += [f"The halfselect testbench holds a cell storing 0 with WWL open for 2 ns while both "
             f"WBLs sit at VDD, here at {HALFSELECT_SUPPLY:g} V and {HALFSELECT_TEMP:g} C. The low "
             "node (``q_end_mv``) is the voltage of Q at the end of that time, when WWL starts to "
-            "close. The specification judges ff alone "
-            f"({bound_text(hold)} flips over {hold.samples} seeds). The hand model puts sf at "
-            "this supply and temperature as the weaker point (Bit-cell sizing, section Hand and "
-            "ngspice), so sf is listed next to ff.", ""]
+            f"close. The specification judges {judged_text} ({bound_text(hold)} flips over "
+            f"{hold.samples} seeds), and the other processes are listed for information.", ""]
     rows = []
     for process in HALFSELECT_ORDER:
-        matches = [point for point in halfselect if point.process == process]
-        if len(matches) != 1:
-            raise StudyError(f"{len(matches)} half-select points at {process}")
-        samples = halfselect[matches[0]]
+        samples = study.halfselect[one_point(study.halfselect, process, "half-select")]
         flips = count_flips(samples)
         low = summarize(samples, "q_end_mv")
         if process in judged:
             state = "met" if hold.holds(flips / len(samples)) else "not met"
         else:
             state = "information"
-        rows.append([process, f"{flips} of {len(samples)}", state, f"{low.greatest:.1f}",
-                     low.greatest_at, f"{low.mean:.1f}", f"{low.sigma:.1f}"])
-    out += rst.table(["process", "flips", "verdict", "highest low node (mV)", "seed", "mean (mV)",
-                  "sigma (mV)"], rows)
+        rows.append({"process": process, "flips": f"{flips} of {len(samples)}", "verdict": state,
+                     "highest low node (mV)": f"{low.greatest:.1f}", "seed": low.greatest_at,
+                     "mean (mV)": f"{low.mean:.1f}", "sigma (mV)": f"{low.sigma:.1f}"})
+    out += table(pd.DataFrame(rows))
     out += [""]
 
-    out += rst.title("Write trip", "-")
-    out += [f"The write_trip testbench sweeps WBL down with WWL at VDD until Q and QB cross, here "
-            f"at {WRITE_PROCESS}, {WRITE_SUPPLY:g} V, the write-worst process. The row "
-            f"({bound_text(trip_row)}) judges the trip without mismatch, so the count of seeds "
-            "below its bound is for information.", ""]
+    decks = len(next(iter(study.hold.values()))) if study.hold else 0
+    out += [f"The halfselect_mc testbench places {instances} copies of the cell in one deck, each "
+            "in the same state and judged by the same criterion as the halfselect testbench, and "
+            f"was run with seeds 1 to {decks} at every process. The verdict applies the row's "
+            "bound, no flip, to every copy, which is stricter than the row's own 40 seeds.", ""]
     rows = []
-    for point, samples in write.items():
-        trip = summarize(samples, "trip_mv")
-        below = count_below(samples, "trip_mv", trip_row.min)
-        rows.append([point.label, f"{trip.mean:.1f}", f"{trip.sigma:.1f}", f"{trip.least:.1f}",
-                     trip.least_at, f"{below} of {trip.count}"])
-    out += rst.table(["point", "mean (mV)", "sigma (mV)", "worst (mV)", "seed",
-                  f"below {trip_row.min:g} mV"], rows)
-    out += ["", "Sigma is the sample standard deviation over the seeds.", ""]
-    return "\n".join(out)
+    for process in HALFSELECT_ORDER:
+        samples = study.hold[one_point(study.hold, process, "half-select deck")]
+        flips, total = count_instance_flips(samples, instances)
+        if process in judged:
+            state = "met" if hold.holds(flips / total) else "not met"
+        else:
+            state = "information"
+        rows.append({"process": process, "decks": len(samples), "copies": total,
+                     "flips": f"{flips} of {total}", "verdict": state})
+    out += table(pd.DataFrame(rows))
+    out += [""]
+
+    # half-select butterfly
+    out += rst.title("Half-select butterfly", "-")
+    out += ["The halfselect_snm testbench gives the smaller lobe of the butterfly with WWL and "
+            f"both WBLs at VDD, here at {HALFSELECT_SUPPLY:g} V and {HALFSELECT_TEMP:g} C over "
+            f"seeds {first} to {last}. The margin is the mean over the sigma, because a lobe of "
+            "zero loses the stored value.", ""]
+    rows = []
+    for process in HALFSELECT_ORDER:
+        samples = study.butterfly[one_point(study.butterfly, process, "half-select butterfly")]
+        lobe = summarize(samples, "halfselect_snm_mv")
+        rows.append({"process": process, "mean (mV)": f"{lobe.mean:.1f}",
+                     "sigma (mV)": f"{lobe.sigma:.1f}", "least (mV)": f"{lobe.least:.1f}",
+                     "seed": lobe.least_at, "margin (sigma)": f"{lobe.margin():.2f}"})
+    out += table(pd.DataFrame(rows))
+    return "\n".join(out).rstrip("\n") + "\n"
+
+
+def one_entry(grouped: dict, what: str) -> tuple:
+    if len(grouped) != 1:
+        raise StudyError(f"{len(grouped)} {what} points, expected one")
+    return next(iter(grouped.items()))
 
 
 # runs
 
 def run_corners(netlist: Path, workers: int) -> dict:
-    points = grid()
-    results = {}
-    for name in GRID_BENCHES:
-        figures = benches.run_points(name, points, workers=workers, netlist_path=netlist)
-        results[name] = list(zip(points, figures))
-    return results
+    return run_grid(GRID_BENCHES, Source(cell.NAME, Path(netlist)), workers)
 
 
-def run_mc(netlist: Path, workers: int) -> tuple:
-    hold_points = [specmod.Point(process, process, HALFSELECT_SUPPLY, HALFSELECT_TEMP)
-                   for process in HALFSELECT_ORDER]
+def hold_points() -> list:
+    return [specmod.Point(process, process, HALFSELECT_SUPPLY, HALFSELECT_TEMP)
+            for process in HALFSELECT_ORDER]
+
+
+def run_seeds(name: str, points, seeds, netlist, workers: int) -> dict:
+    """Run a bench over seeds at points on a Source or a netlist file; (seed, figures) by point."""
+    source = netlist if isinstance(netlist, Source) else Source(cell.NAME, Path(netlist))
+    return by_point(points, source.run_points(name, points, seeds, workers), seeds)
+
+
+def run_grid(names, source: Source, workers: int, points=None) -> dict:
+    """Every bench of `names` at every point of the grid; (point, figures) by bench."""
+    points = grid() if points is None else points
+    return {name: list(zip(points, source.run_points(name, points, workers=workers)))
+            for name in names}
+
+
+def read_grid(netlist: Path, workers: int) -> list:
+    points = grid(supplies=(READ_SUPPLY,))
+    return list(zip(points, benches.run_points("snm", points, workers=workers,
+                                               netlist_path=netlist)))
+
+
+def run_hand(point) -> HandSigma:
+    try:
+        sizes = cell.sizes()
+        fitted = devicemod.measure(point.process, point.vdd, point.temp,
+                                   found=devicemod.design_geometries(sizes))
+    except (devicemod.DeviceError, SizeError) as error:
+        raise StudyError(str(error)) from None
+    return hand_write_sigma(fitted, sizes, point.vdd, point)
+
+
+def check_benches(names) -> None:
+    """Fail before the first run when a testbench has no template."""
+    for name in names:
+        try:
+            template = env.TEMPLATES / benches.bench(name).template
+        except KeyError as error:
+            raise StudyError(str(error)) from None
+        if not template.is_file():
+            raise StudyError(f"testbench {name} has no template {template.name}")
+
+
+def run_mc(netlist: Path, workers: int, samples: int = SAMPLES) -> MonteCarlo:
+    seeds = seeds_for(samples)
+    check_benches(MC_BENCHES)
+    points = hold_points()
     write_points = [specmod.Point(WRITE_PROCESS, WRITE_PROCESS, WRITE_SUPPLY, temp)
                     for temp in WRITE_TEMPS]
-    halfselect = benches.run_points("halfselect", hold_points, seeds=SEEDS, workers=workers,
-                                    netlist_path=netlist)
-    write = benches.run_points("write_trip", write_points, seeds=SEEDS, workers=workers,
-                               netlist_path=netlist)
-    return by_point(hold_points, halfselect), by_point(write_points, write)
+    halfselect = run_seeds("halfselect", points, seeds, netlist, workers)
+    hold = run_seeds("halfselect_mc", points, tuple(range(1, halfselect_decks(samples) + 1)),
+                     netlist, workers)
+    write = run_seeds("write_trip", write_points, seeds, netlist, workers)
+    nominal = read_grid(netlist, workers)
+    _, worst_read = worst(nominal, "read_snm_mv", LOW)
+    read = run_seeds("snm", [worst_read], seeds, netlist, workers)
+    butterfly = run_seeds("halfselect_snm", points, seeds, netlist, workers)
+    hand = run_hand(specmod.Point(WRITE_PROCESS, WRITE_PROCESS, WRITE_SUPPLY, HAND_TEMP))
+    return MonteCarlo(seeds, halfselect, hold, butterfly, write, nominal, read, hand)
 
 
-def by_point(points, figures) -> dict:
+def mc_runs(study: MonteCarlo) -> int:
+    grouped = (study.halfselect, study.hold, study.butterfly, study.write, study.read)
+    return len(study.read_grid) + sum(len(samples) for group in grouped
+                                      for samples in group.values())
+
+
+def by_point(points, figures, seeds=SEEDS) -> dict:
     """Split run_points output (every seed of a point together) into (seed, figures) per point."""
     figures = list(figures)
-    if len(figures) != len(points) * len(SEEDS):
-        raise StudyError(f"{len(figures)} results for {len(points)} points of {len(SEEDS)} seeds")
+    seeds = tuple(seeds)
+    if len(figures) != len(points) * len(seeds):
+        raise StudyError(f"{len(figures)} results for {len(points)} points of {len(seeds)} seeds")
     grouped = {}
     for index, point in enumerate(points):
-        chunk = figures[index * len(SEEDS):(index + 1) * len(SEEDS)]
-        grouped[point] = list(zip(SEEDS, chunk))
+        chunk = figures[index * len(seeds):(index + 1) * len(seeds)]
+        grouped[point] = list(zip(seeds, chunk))
     return grouped
+
+
+# the SA slice
+
+def sa_points(spec) -> list:
+    return [corner_point(spec, name) for name in SA_CORNERS]
+
+
+def corner_point(spec, name: str):
+    corner = spec.corner(name)
+    return specmod.Point(corner.name, corner.process, corner.vdd, corner.temp)
+
+
+def sa_source(netlist: Path | None = None, sizes_path: Path | None = None) -> Source:
+    """The slice's extraction when given, else its schematic from a sizes file (by default
+    the design's)."""
+    if netlist is not None and sizes_path is not None:
+        raise StudyError("give an extracted netlist or a sizes file, not both")
+    if netlist is not None:
+        path = check_netlist(netlist, sa.NAME)
+        return Source(sa.NAME, path, label=f"the extracted ``{sa.NAME}`` ({path.name})")
+    path = Path(sizes_path) if sizes_path is not None else sizesmod.SIZES
+    try:
+        sizes = sa.sizes(path)
+    except SizeError as error:
+        raise StudyError(str(error)) from None
+    where = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+    return Source(sa.NAME, None, sizes, f"the ``{sa.NAME}`` schematic with the sizes of {where}")
+
+
+def cbl_ff() -> float:
+    """Bitline capacitance of the SA testbenches, in fF."""
+    text = str(benches.bench("sa_offset").values["cbl"])
+    if not text.endswith("f"):
+        raise StudyError(f"bitline capacitance {text!r} is not given in fF")
+    try:
+        return float(text[:-1])
+    except ValueError:
+        raise StudyError(f"bitline capacitance {text!r} is not a number") from None
+
+
+def shifted_netlist(text: str, device: str, gate: str, shift: float) -> str:
+    """A schematic netlist with a DC source of `shift` V between `gate` and the gate of every
+    finger of `device`."""
+    moved = f"{gate}_shifted"
+    lines, fingers = [], 0
+    pattern = re.compile(rf"^X{re.escape(device)}[a-z]?$")
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and pattern.match(fields[0]):
+            if fields[2] != gate:
+                raise StudyError(f"{fields[0]} has gate {fields[2]}, not {gate}")
+            fields[2] = moved
+            line = " ".join(fields)
+            fingers += 1
+        if fields and fields[0].lower() == ".ends":
+            lines.append(f"vshift_{device.lower()} {moved} {gate} dc {shift:g}")
+        lines.append(line)
+    if not fingers:
+        raise StudyError(f"no device {device} in the netlist")
+    return "\n".join(lines) + "\n"
+
+
+def run_shifts(sizes: dict, point, workers: int) -> dict:
+    """Offset change per unit threshold shift of one device of each role, from a gate source."""
+    base = netlist.sa_netlist(sizes)
+    folder = runner.RUNS / "studies" / "sa_shifts"
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = {}
+    for role, (device, gate, sign) in SHIFTED.items():
+        path = folder / f"{device}_{hashlib.sha1(base.encode()).hexdigest()[:10]}.spice"
+        path.write_text(shifted_netlist(base, device, gate, sign * SHIFT_V))
+        paths[role] = path
+    plain = folder / f"plain_{hashlib.sha1(base.encode()).hexdigest()[:10]}.spice"
+    plain.write_text(base)
+    jobs = [("plain", plain), *paths.items()]
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:
+        futures = {name: pool.submit(benches.run, "sa_offset", point, None, None, f"shift_{name}",
+                                     path) for name, path in jobs}
+        found = {name: value_of(future.result(), "offset_mv", name) for name, future in futures.items()}
+    return {role: abs(found[role] - found["plain"]) / (1000 * SHIFT_V) for role in SHIFTED}
+
+
+def run_sa_mc(spec, source: Source, workers: int, samples: int = SA_SAMPLES,
+              cell_netlist: Path = EXTRACTED) -> SaMonteCarlo:
+    seeds = seeds_for(samples)
+    check_benches(("sa_offset", "bitline_cap"))
+    cell_netlist = check_netlist(cell_netlist)
+    sizes = source.sizes if source.sizes is not None else sa.sizes()
+    points = sa_points(spec)
+    offset = run_seeds("sa_offset", points, seeds, source, workers)
+    nominal = dict(zip(points, source.run_points("sa_offset", points, workers=workers)))
+    shifts = run_shifts(sizes, points[0], workers)
+    corners_of_bitline = [corner_point(spec, name) for name in BITLINE_CORNERS]
+    bitline = list(zip(corners_of_bitline, benches.run_points(
+        "bitline_cap", corners_of_bitline, workers=workers, netlist_path=cell_netlist)))
+    try:
+        hand = handsa.offset(sizes)
+    except handsa.SizingError as error:
+        raise StudyError(f"hand offset: {error}") from None
+    return SaMonteCarlo(seeds, offset, nominal, hand, shifts, bitline, cbl_ff(), source.label)
+
+
+def sa_mc_runs(study: SaMonteCarlo) -> int:
+    return (sum(len(samples) for samples in study.offset.values()) + len(study.nominal)
+            + len(SHIFTED) + 1 + len(study.bitline))
+
+
+def sa_mc_text(spec, study: SaMonteCarlo, info: RunInfo) -> str:
+    sigma_row = spec.row("sa_offset_sigma")
+    systematic = spec.row("sa_offset_systematic")
+    if sigma_row.max is None or systematic.min is None or systematic.max is None:
+        raise StudyError("the SA offset rows have lost their bounds")
+    judged = {(point.process, point.vdd, point.temp) for point in spec.points(sigma_row.name)}
+    seeds = study.seeds
+    if len(seeds) < SA_SIGNOFF_SEEDS:
+        raise StudyError(f"{len(seeds)} seeds, fewer than the {SA_SIGNOFF_SEEDS} that signoff takes")
+    if not study.offset or not study.nominal or not study.bitline:
+        raise StudyError("the SA Monte Carlo is missing a section")
+
+    out = [".. generated by flux_octet.corners (make mc, python3 -m flux_octet.corners mc "
+           "--block drwb_sa); do not edit by hand", ""]
+    out += rst.title("SA offset Monte Carlo")
+    out += [f"The sa_offset testbench finds the input offset at the RBL pair by bisection in one "
+            f"ngspice run for every seed from {seeds[0]} to {seeds[-1]}, on {study.label} and "
+            "the kit's mismatch section of each process. " + info.sentence("the slice"), ""]
+
+    out += rst.title("Offset under mismatch", "-")
+    out += [f"Sigma is the sample standard deviation. The row sa_offset_sigma "
+            f"({bound_text(sigma_row)}) is judged on the sigma over {sigma_row.samples} seeds at "
+            f"{listing(sigma_row.corners)}, and the column beside the full sigma gives the sigma "
+            f"over seeds 1 to {SA_SIGNOFF_SEEDS}. The margin is the bound less the sigma.", ""]
+    rows = []
+    hand_point = None
+    for point, samples in study.offset.items():
+        summary = summarize(samples, "offset_mv")
+        first = summarize(samples[:SA_SIGNOFF_SEEDS], "offset_mv")
+        inside = (point.process, point.vdd, point.temp) in judged
+        if inside:
+            hand_point = (point, summary)
+        state = ("met" if sigma_row.holds(summary.sigma) else "not met") if inside else "information"
+        rows.append({"point": point.label, "mean (mV)": f"{summary.mean:.2f}",
+                     "sigma (mV)": f"{summary.sigma:.2f}",
+                     f"sigma, seeds 1 to {SA_SIGNOFF_SEEDS} (mV)": f"{first.sigma:.2f}",
+                     "least (mV)": f"{summary.least:.1f}", "seed of least": summary.least_at,
+                     "greatest (mV)": f"{summary.greatest:.1f}",
+                     "seed of greatest": summary.greatest_at,
+                     "margin (mV)": f"{sigma_row.max - summary.sigma:.1f}",
+                     "bound over sigma": f"{sigma_row.max / summary.sigma:.2f}", "verdict": state})
+    out += table(pd.DataFrame(rows))
+    out += [""]
+    if hand_point is None:
+        raise StudyError(f"no offset samples at a point of row {sigma_row.name}")
+
+    out += rst.title("Offset without mismatch", "-")
+    out += [f"The row sa_offset_systematic ({bound_text(systematic)}) is judged at every corner "
+            "(SA corners); these are the same points as above.", ""]
+    rows = []
+    for point, figures in study.nominal.items():
+        value = value_of(figures, "offset_mv", point.label)
+        rows.append({"point": point.label, "offset (mV)": f"{value:.2f}",
+                     "bound": bound_text(systematic),
+                     "verdict": "met" if systematic.holds(value) else "not met"})
+    out += table(pd.DataFrame(rows))
+    out += [""]
+
+    point, summary = hand_point
+    hand = study.hand
+    out += rst.title("Offset sigma by hand", "-")
+    out += ["The hand sigma adds the Pelgrom threshold sigma of every input-pair nfet, latch "
+            "pfet and read switch (3.356 mV um over sqrt(WL) with the kit's size factors for the "
+            "nfets, 5.856 mV um over sqrt(WL) for the pfets, each finger drawn on its own), each "
+            "times its sensitivity, as a root sum of squares. The measured sensitivity is the "
+            f"change of the offset at {point.label} without mismatch when a {1000 * SHIFT_V:g} mV "
+            "source in series with the gate of one device of the role makes it stronger.", ""]
+    rows = []
+    for term in hand.terms:
+        shift = study.shifts.get(term.role)
+        rows.append({"device": term.device, "role": term.role,
+                     "sigma Vth (mV)": f"{term.sigma_vth_mv:.2f}",
+                     "hand sensitivity": f"{term.sensitivity:.3f}",
+                     "measured sensitivity": "" if shift is None else f"{shift:.3f}",
+                     "term (mV)": f"{term.sigma_mv:.2f}"})
+    out += table(pd.DataFrame(rows))
+    agrees = hand_agrees(hand.sigma_mv, summary.sigma)
+    out += ["", f"The hand sigma is {hand.sigma_mv:.2f} mV against {summary.sigma:.2f} mV over "
+            f"the seeds at {point.label}, a ratio of {hand.sigma_mv / summary.sigma:.2f}, which is "
+            + ("within" if agrees else "outside")
+            + f" the {100 * HAND_SIGMA_TOLERANCE:.0f} % that the comparison allows.", ""]
+
+    out += rst.title("Bitline capacitance", "-")
+    out += [f"The SA testbenches load RBL and RBLB with {study.cbl_ff:g} fF each. The bitline_cap "
+            "testbench gives the small-signal capacitance of RBL in 16 rows of the extracted "
+            f"``{cell.NAME}`` at the precharge level, with every row unselected and alternate rows "
+            "storing 1.", ""]
+    rows = []
+    for where, figures in study.bitline:
+        value = value_of(figures, "rbl_ff", where.label)
+        rows.append({"point": where.label, "RBL, 16 rows (fF)": f"{value:.2f}",
+                     "testbench (fF)": f"{study.cbl_ff:g}",
+                     "difference": f"{100 * (study.cbl_ff - value) / value:+.0f} %"})
+    out += table(pd.DataFrame(rows))
+    return "\n".join(out).rstrip("\n") + "\n"
+
+
+def sa_corners_text(spec, results: dict, info: RunInfo, label: str) -> str:
+    """Page for the SA slice over the full grid; `results` maps a bench to (point, figures)."""
+    for name in SA_GRID_BENCHES:
+        if name not in results or not results[name]:
+            raise StudyError(f"no runs of {name} to report")
+
+    out = [".. generated by flux_octet.corners (make corners, python3 -m flux_octet.corners "
+           "corners --block drwb_sa); do not edit by hand", ""]
+    out += rst.title("SA corners")
+    out += [f"The testbenches sa_offset, sa_kickback and sa_output ran on {label} at every point "
+            "of the full grid, without mismatch. " + info.sentence("the slice"), ""]
+    out += rst.title("Worst figures", "-")
+    out += ["Every figure is given at its worst point for each supply. The offset's worst is the "
+            "value farthest from zero. The systematic offset is judged at the corners of the "
+            "specification, the kickback is measured without a bound, and the SAE-to-DOUT delay "
+            "has no row in the specification.", ""]
+    rows = []
+    for figure in SA_FIGURES:
+        row = row_of(spec, figure)
+        for vdd in SUPPLIES:
+            at_supply = [(point, figures) for point, figures in results[figure.bench]
+                         if point.vdd == vdd]
+            if not at_supply:
+                raise StudyError(f"no runs of {figure.bench} at {vdd:g} V")
+            value, place = worst_place(at_supply, figure)
+            rows.append({"figure": figure.key, "VDD (V)": f"{vdd:g}", "worst": figure.text(value),
+                         "point": place, "bound": bound_text(row),
+                         "verdict": verdict(spec, row, at_supply, figure)})
+    out += table(pd.DataFrame(rows))
+    out += ["", "Values are in mV except ``sae_dout_ns`` (ns).", ""]
+
+    out += rst.title("Crossing points", "-")
+    rows = []
+    for crossing in crossing_points():
+        for figure in SA_FIGURES:
+            here = at_point(results[figure.bench], crossing)
+            value = value_of(here[1], figure.name, crossing.label)
+            row = row_of(spec, figure)
+            rows.append({"point": crossing.label, "figure": figure.key,
+                         "value": figure.text(value), "bound": bound_text(row),
+                         "verdict": verdict(spec, row, [here], figure)})
+    out += table(pd.DataFrame(rows))
+    return "\n".join(out).rstrip("\n") + "\n"
+
+
+def sa_mc_command(samples: int, sizes_path: Path | None = None) -> str:
+    """The command that repeats a run: make mc, or the module itself for a sizes file of its
+    own."""
+    if sizes_path is not None:
+        return (f"python3 -m flux_octet.corners mc --block {sa.NAME} --sizes {sizes_path} "
+                f"--samples {samples}")
+    return "make mc" if samples == SA_SAMPLES else f"make mc SA_SAMPLES={samples}"
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m flux_octet.corners")
     parser.add_argument("study", choices=("corners", "mc"))
+    parser.add_argument("--block", choices=tuple(PORTS), default=cell.NAME)
     parser.add_argument("-j", "--workers", type=int, default=0,
                         help="parallel ngspice runs (default: cores and memory)")
-    parser.add_argument("--netlist", type=Path, default=EXTRACTED)
+    parser.add_argument("--samples", type=int,
+                        help=f"seeds of every Monte Carlo study (default {SAMPLES} for the cell, "
+                             f"{SA_SAMPLES} for the SA slice)")
+    parser.add_argument("--netlist", type=Path,
+                        help="extracted netlist (default: the cell's extraction; the SA slice "
+                             "runs its schematic unless given one)")
+    parser.add_argument("--sizes", type=Path, help="sizes file of the SA slice's schematic")
     parser.add_argument("--report", type=Path)
+    parser.add_argument("--figures", type=Path, help="folder of the SA offset histogram")
     args = parser.parse_args(argv)
     workers = args.workers if args.workers > 0 else runner.pool_size()
-    report = args.report or REPORTS / f"cell_{args.study}.rst"
+    slice_study = args.block == sa.NAME
+    prefix = "sa" if slice_study else "cell"
+    report = args.report or REPORTS / f"{prefix}_{args.study}.rst"
+    samples = args.samples if args.samples is not None else (SA_SAMPLES if slice_study else SAMPLES)
 
     try:
         spec = specmod.load()
-        netlist = check_netlist(args.netlist)
+        if args.study == "mc":
+            seeds_for(samples)
+        if slice_study:
+            source = sa_source(args.netlist, args.sizes)
+        elif args.sizes is not None:
+            raise StudyError("--sizes applies to the SA slice")
+        else:
+            path = check_netlist(args.netlist or EXTRACTED)
         commit, dirty = git_state()
         start = time.monotonic()
-        if args.study == "corners":
-            results = run_corners(netlist, workers)
+        if slice_study and args.study == "corners":
+            results = run_grid(SA_GRID_BENCHES, source, workers)
             runs = sum(len(samples) for samples in results.values())
+            command = "make corners"
+        elif slice_study:
+            study = run_sa_mc(spec, source, workers, samples)
+            runs = sa_mc_runs(study)
+            command = sa_mc_command(samples, args.sizes)
+        elif args.study == "corners":
+            results = run_corners(path, workers)
+            runs = sum(len(samples) for samples in results.values())
+            command = "make corners"
         else:
-            halfselect, write = run_mc(netlist, workers)
-            runs = sum(len(samples) for group in (halfselect, write) for samples in group.values())
+            study = run_mc(path, workers, samples)
+            runs = mc_runs(study)
+            command = mc_command(samples)
         minutes = (time.monotonic() - start) / 60
-        info = RunInfo(f"make {args.study}", commit, dirty, runs, workers, minutes)
-        if args.study == "corners":
+        info = RunInfo(command, commit, dirty, runs, workers, minutes)
+        if slice_study and args.study == "corners":
+            text = sa_corners_text(spec, results, info, source.label)
+        elif slice_study:
+            text = sa_mc_text(spec, study, info)
+        elif args.study == "corners":
             text = corners_text(spec, results, info)
         else:
-            text = mc_text(spec, halfselect, write, info)
+            text = mc_text(spec, study, info)
+        if slice_study and args.study == "mc":
+            from . import plots
+            try:
+                plots.sa_histogram(study, args.figures or plots.FIGURES, command, commit, dirty)
+            except plots.PlotError as error:
+                raise StudyError(str(error)) from None
     except (StudyError, runner.RunError, specmod.SpecError, KitError) as error:
         print(f"{args.study}: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,8 @@
 """Hand-model parameters fitted to single-device ngspice sweeps."""
 
 import argparse
+import os
+import threading
 import hashlib
 import json
 import sys
@@ -65,6 +67,15 @@ def geometries(lengths=LENGTHS_UM, widths=WIDTHS_UM, body=BODY_V) -> list:
     found = [Geometry("nfet", w, l, vsb) for l in lengths for w in widths for vsb in body]
     found += [Geometry("pfet", w, l) for l in lengths for w in widths]
     return found
+
+
+def design_geometries(sizes=None) -> list:
+    """The swept geometries plus every length of the cell's sizes, so that the hand model
+    fits the drawn lengths themselves rather than blending between swept ones."""
+    from .blocks import cell
+    sizes = sizes or cell.sizes()
+    lengths = sorted({*LENGTHS_UM, *(round(size.l, 3) for size in sizes.values())})
+    return geometries(lengths=lengths)
 
 
 def deck(vmax: float, found, kit: kitmod.Kit) -> str:
@@ -263,7 +274,8 @@ def measure(process: str, vdd: float, temp: float, kit=None, found=None, refresh
         return load_cached(path, process, vdd, temp)
 
     text = runner.corner_header(deck(vdd, found, kit), process, vdd, temp, kit=kit)
-    folder = Path(runs) / label(process, vdd, temp)
+    # one folder per worker, because two studies may sweep the same point at once
+    folder = Path(runs) / f"{label(process, vdd, temp)}_{os.getpid()}_{threading.get_ident()}"
     result = runner.run_deck(text, folder, owed=["points"])
     expected = len(sweep_grid(vdd)) ** 2
     if int(result.figures["points"]) != expected:
@@ -272,7 +284,9 @@ def measure(process: str, vdd: float, temp: float, kit=None, found=None, refresh
 
     path.parent.mkdir(parents=True, exist_ok=True)
     table = {"process": process, "vdd": vdd, "temp": temp, "fits": [fit.as_dict() for fit in fits]}
-    path.write_text(json.dumps(table, indent=1) + "\n")
+    partial = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text(json.dumps(table, indent=1) + "\n")
+    os.replace(partial, path)
     return DeviceSet(fits, temp, vdd, process)
 
 

@@ -128,9 +128,9 @@ def test_leakage_takes_larger_state_in_both_orders():
 @pytest.mark.ngspice
 @pytest.mark.parametrize("seed", [None, 11])
 def test_expanded_section_gives_the_same_figure(tmp_path, seed):
-    cell_path = benches._stage_cell(SIZES)
+    cell_path = benches.stage_netlist("z8t_cell", SIZES)
     point = Point("fs_cold", "fs", 1.2, -40)
-    deck = benches.render("write_trip", benches.CELL_FILE)
+    deck = benches.render("write_trip", "")
     trips = []
     for expand in (True, False):
         text = runner.corner_header(deck, point.process, point.vdd, point.temp, seed, expand=expand)

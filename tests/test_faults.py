@@ -41,6 +41,21 @@ def widths(folder: Path) -> dict:
     return json.loads(done.stdout)
 
 
+def narrow_devices(folder: Path) -> list:
+    """Devices of a project copy below the smallest model bin, or why they cannot be read."""
+    done = subprocess.run([sys.executable, "-c", WIDTHS], cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0:
+        return [f"sizes not readable: {done.stderr.strip().splitlines()[-1] if done.stderr.strip() else done.returncode}"]
+    drawn = json.loads(done.stdout)
+    found = []
+    for kind in ("schematic", "layout"):
+        if not drawn[kind]:
+            found.append(f"no {kind} devices read")
+        found += [f"{kind} {name} is {width} um wide" for name, width in drawn[kind]
+                  if width < MIN_W_UM - 1e-9]
+    return found
+
+
 def test_every_fault_entry_has_its_patch():
     entries = CONFIG.get("fault", [])
     named = {ROOT / entry["patch"] for entry in entries if "patch" in entry}
@@ -61,16 +76,18 @@ def test_patch_leaves_no_device_under_the_smallest_bin(patch, tmp_path):
     done = subprocess.run(["patch", "-p1", "--batch", "-i", str(patch)], cwd=tmp_path,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    drawn = widths(tmp_path)
-    for kind in ("schematic", "layout"):
-        assert drawn[kind], f"no {kind} devices read"
-        for name, width in drawn[kind]:
-            assert width >= MIN_W_UM - 1e-9, f"{patch.name}: {kind} {name} is {width} um wide"
+    assert narrow_devices(tmp_path) == [], patch.name
 
 
-def test_width_check_sees_a_narrow_device(tmp_path):
+@pytest.mark.parametrize("width, flagged", [("0.42", False), ("0.415", True)])
+def test_width_check_at_the_smallest_bin(tmp_path, width, flagged):
     copy_project(tmp_path)
     sizes = tmp_path / "design" / "sizes.toml"
-    sizes.write_text(sizes.read_text().replace("nr = { w = 0.84", "nr = { w = 0.42", 1))
-    drawn = widths(tmp_path)
-    assert min(w for _n, w in drawn["schematic"]) == pytest.approx(0.42)
+    text = sizes.read_text()
+    start = text.index("nr = { w = ") + len("nr = { w = ")
+    sizes.write_text(text[:start] + width + text[text.index(",", start):])
+    found = narrow_devices(tmp_path)
+    assert bool(found) == flagged, found
+    if not flagged:
+        drawn = widths(tmp_path)
+        assert min(w for _n, w in drawn["schematic"]) == pytest.approx(0.42)

@@ -183,6 +183,20 @@ def test_butterfly_refuses_garbled_curves():
 
 # cell equations on the typed-in fits
 
+def test_weak_inversion_caps_the_nfet_alone():
+    devices = fake_devices()
+    cell = hand.Cell(devices, cell_sizes(), 1.2)
+    pd, pu = cell_sizes()["pd"], cell_sizes()["pu"]
+    for vgs in (0.2, 0.5, 0.7, 1.2):
+        alpha = devices.current("nfet", pd, vgs, 0.6)
+        weak = devices.leakage("nfet", pd, vgs, 0.6)
+        assert cell.channel("PD0", vgs, 0.6, 0.0) == pytest.approx(min(alpha, weak))
+        assert cell.channel("PU0", 1.2 - vgs, 1.2, 0.6) == pytest.approx(
+            devices.current("pfet", pu, vgs, 0.6))
+    assert devices.leakage("nfet", pd, 0.2, 0.6) < devices.current("nfet", pd, 0.2, 0.6)
+    assert devices.leakage("nfet", pd, 1.2, 0.6) > devices.current("nfet", pd, 1.2, 0.6)
+
+
 def test_write_trip_follows_the_pass_gate_and_the_pull_up():
     devices = fake_devices()
     base = hand.write_trip(devices, cell_sizes(), 1.2).trip_v
@@ -255,5 +269,6 @@ def test_hand_write_trip_holds_its_tolerance_at_fs_cold():
     point = Point("fs_cold", "fs", 1.2, -40.0)
     sizes = sizesmod.load("z8t_cell")
     spice = benches.run("write_trip", point, sizes=sizes)["trip_mv"]
-    hand_mv = 1000 * hand.write_trip(devices.measure("fs", 1.2, -40.0), sizes, 1.2).trip_v
+    fitted = devices.measure("fs", 1.2, -40.0, found=devices.design_geometries(sizes))
+    hand_mv = 1000 * hand.write_trip(fitted, sizes, 1.2).trip_v
     assert abs(hand_mv - spice) <= WRITE_TOLERANCE_MV

@@ -128,3 +128,82 @@ def test_pool_size_is_bounded(monkeypatch):
     assert runner.pool_size(0.3) == 1
     monkeypatch.setattr(runner, "free_memory_gb", lambda: 0.1)
     assert runner.pool_size(0.3) == 1
+
+
+# resistor and capacitor corners
+
+RESCAP_DECK = """* rescap check
+.lib {models} tt
+vsource top 0 1
+r1 top 0 sky130_fd_pr__res_generic_m1 w=1 l=1000
+.control
+op
+let r_ohm = 1 / abs(i(vsource))
+echo "r_ohm = $&r_ohm"
+.endc
+.end
+"""
+
+
+def includes(text):
+    return [Path(line.split()[1]).name for line in text.splitlines() if line.startswith(".include")]
+
+
+def test_nominal_rescap_keeps_the_section():
+    plain = runner.corner_header(deck(), "ff", 1.2, -40)
+    assert runner.corner_header(deck(), "ff", 1.2, -40, res="nominal", cap="nominal") == plain
+    assert "parameters_res_nom.spice" in includes(plain)
+    assert "res_typical__cap_typical__lin.spice" in includes(plain)
+
+
+@pytest.mark.parametrize("value", ["high", "low"])
+def test_rescap_swaps_every_resistor_and_capacitor_include(value):
+    text = runner.corner_header(deck(), "ff", 1.2, -40, res=value, cap=value)
+    names = includes(text)
+    plain = includes(runner.corner_header(deck(), "ff", 1.2, -40))
+    assert f"parameters_res_{value}.spice" in names and f"parameters_cap_{value}.spice" in names
+    assert f"res_{value}__cap_{value}.spice" in names
+    assert f"res_{value}__cap_{value}__lin.spice" in names
+    assert not any("_nom." in name or "typical" in name for name in names)
+    assert len(names) == len(plain)
+    assert "parameters_fet_ff.spice" in names
+    assert f"section ff, res {value}, cap {value}" in text
+
+
+def test_rescap_with_mismatch():
+    text = runner.corner_header(deck(), "ss", 1.2, 125, seed=4, res="low", cap="low")
+    assert ".param MC_MM_SWITCH=1" in text and ".option seed=4" in text
+    assert "parameters_res_low.spice" in includes(text)
+
+
+@pytest.mark.parametrize("res, cap, message", [
+    ("high", "nominal", "no rescap models"),
+    ("nominal", "low", "no rescap models"),
+    ("hi", "hi", "res must be one of"),
+    ("high", "", "cap must be one of"),
+])
+def test_rescap_without_kit_files_fails(res, cap, message):
+    with pytest.raises(runner.RunError, match=message):
+        runner.corner_header(deck(), "ff", 1.2, -40, res=res, cap=cap)
+
+
+def test_rescap_needs_the_expanded_section():
+    with pytest.raises(runner.RunError, match="expanded section"):
+        runner.corner_header(deck(), "ff", 1.2, -40, expand=False, res="high", cap="high")
+
+
+def test_rescap_fails_on_a_section_without_its_includes():
+    lines = [".include /kit/parameters_fet_tt.spice", ".include /kit/parameters_res_nom.spice"]
+    with pytest.raises(runner.RunError, match="exactly once"):
+        runner.rescap_lines(lines, "high", "high")
+
+
+@pytest.mark.ngspice
+def test_rescap_moves_a_kit_resistor(tmp_path):
+    from flux_octet import kit
+    text = RESCAP_DECK.format(models=kit.find().models)
+    ohms = {}
+    for value in ("low", "nominal", "high"):
+        header = runner.corner_header(text, "tt", 1.8, 27, res=value, cap=value)
+        ohms[value] = runner.run_deck(header, tmp_path / value, owed=["r_ohm"]).figures["r_ohm"]
+    assert ohms["low"] < ohms["nominal"] < ohms["high"]

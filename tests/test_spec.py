@@ -19,7 +19,8 @@ def test_points_of_cell_rows():
     assert {p.vdd for p in points} == {1.2}
     assert {p.process for p in points} == {"tt", "ss", "ff", "fs", "sf"}
     hold = limits.points("halfselect_hold")
-    assert [(p.process, p.vdd, p.temp) for p in hold] == [("ff", 1.95, 125.0)]
+    assert sorted((p.process, p.vdd, p.temp) for p in hold) == [("ff", 1.95, 125.0),
+                                                               ("sf", 1.95, 125.0)]
 
 
 def test_row_bounds_edges():

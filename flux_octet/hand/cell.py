@@ -81,7 +81,13 @@ class Cell:
 
     def _law(self, kind, size, vgs, vds, vsb, dvth):
         if self.law == "alpha":
-            return self.devices.current(kind, size, vgs, vds, vsb, dvth)
+            current = self.devices.current(kind, size, vgs, vds, vsb, dvth)
+            if kind == "pfet":
+                return current
+            # cap the nfet with its weak-inversion law, because the smoothed overdrive falls off
+            # too slowly below threshold and cost the 1.2 V butterfly 30 mV at -40 C; the pfet's
+            # weak-inversion fit reaches into moderate inversion at -40 C and is too shallow
+            return min(current, self.devices.leakage(kind, size, vgs, vds, vsb, dvth))
         if self.law == "square":
             return self.devices.square_current(kind, size, vgs, vds, vsb, dvth)
         return self.devices.leakage(kind, size, vgs, vds, vsb, dvth)

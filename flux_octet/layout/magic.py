@@ -18,6 +18,7 @@ PAINT_ORDER = (
     "metal1",
     "metal2",
     "metal3",
+    "metal4",
     "ndcontact",
     "pdcontact",
     "nsubstratencontact",
@@ -26,6 +27,7 @@ PAINT_ORDER = (
     "viali",
     "via1",
     "via2",
+    "via3",
 )
 
 DONE = "flux_octet layout written"

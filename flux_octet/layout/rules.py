@@ -29,6 +29,7 @@ class Entry:
 # klayout entries: the phrase is the text after "name :" in the output message
 TABLE = (
     Entry("nwell.1", "magic", "N-well width"),
+    Entry("nwell.2a", "magic", "N-well spacing"),
     Entry("diff/tap.1", "magic", "Diffusion width"),
     Entry("diff/tap.2", "magic", "Transistor width"),
     Entry("diff/tap.3", "magic", "Diffusion spacing"),
@@ -84,6 +85,14 @@ TABLE = (
     Entry("m3.2", "klayout", "min. m3 spacing"),
     Entry("m3.4", "klayout", "min. m3 enclosure of via2"),
     Entry("m3.6", "klayout", "min. m3 area", "um2"),
+    Entry("via3.1_a", "klayout", "min. width of via3 outside of moduleCut"),
+    Entry("via3.2", "klayout", "min. via3 spacing"),
+    Entry("via3.4", "klayout", "min. m3 enclosure of via3"),
+    Entry("via3.5", "klayout", "min. m3 enclosure of via3 of 2 adjacent edges"),
+    Entry("m4.1", "klayout", "min. m4 width"),
+    Entry("m4.2", "klayout", "min. m4 spacing"),
+    Entry("m4.3", "klayout", "min. m4 enclosure of via3"),
+    Entry("m4.4a", "klayout", "min. m4 area", "um2"),
 )
 
 NAMES = tuple(entry.name for entry in TABLE)

@@ -22,6 +22,10 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 ERROR = re.compile(r"(^|\s)(error|fatal)\b|could not find a valid modelname|failed!", re.IGNORECASE)
 LIB_LINE = re.compile(r"^\.lib\s+(\S+)\s+(\w+)\s*$", re.IGNORECASE | re.MULTILINE)
 
+# spec value and the kit's file name for it
+NOMINAL = "nominal"
+RESCAP = {NOMINAL: "nom", "high": "high", "low": "low"}
+
 
 class RunError(RuntimeError):
     pass
@@ -61,14 +65,53 @@ def check_log(text: str, deck: Path):
             raise RunError(f"{deck}: ngspice reported: {line.strip()}")
 
 
+def rescap_lines(lines: list, res: str = NOMINAL, cap: str = NOMINAL) -> list:
+    """Swap an expanded section's resistor and capacitor includes for the high or low ones.
+
+    These files set only the kit's resistor and capacitor devices, as the kit's hh, ll, hl and
+    lh sections do; the kit has no rescap file that mixes a typical value with a high or low one.
+    """
+    for name, value in (("res", res), ("cap", cap)):
+        if value not in RESCAP:
+            raise RunError(f"{name} must be one of {', '.join(RESCAP)}, not {value!r}")
+    if res == cap == NOMINAL:
+        return list(lines)
+    if NOMINAL in (res, cap):
+        raise RunError(f"the kit has no rescap models for res {res} with cap {cap}")
+    swaps = {
+        f"/parameters_res_{RESCAP[NOMINAL]}.spice": f"/parameters_res_{RESCAP[res]}.spice",
+        f"/parameters_cap_{RESCAP[NOMINAL]}.spice": f"/parameters_cap_{RESCAP[cap]}.spice",
+        "/res_typical__cap_typical.spice": f"/res_{res}__cap_{cap}.spice",
+        "/res_typical__cap_typical__lin.spice": f"/res_{res}__cap_{cap}__lin.spice",
+    }
+    found = dict.fromkeys(swaps, 0)
+    swapped, paths = [], []
+    for line in lines:
+        for old, new in swaps.items():
+            if line.startswith(".include ") and line.endswith(old):
+                line = line[:-len(old)] + new
+                found[old] += 1
+                paths.append(Path(line.split(maxsplit=1)[1]))
+                break
+        swapped.append(line)
+    wrong = [old.lstrip("/") for old, count in found.items() if count != 1]
+    if wrong:
+        raise RunError(f"section does not include each of {', '.join(wrong)} exactly once")
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise RunError(f"rescap include {missing[0]} is missing")
+    return swapped
+
+
 def corner_header(deck: str, process: str, vdd: float, temp: float,
                   seed: int | None = None, kit: kitmod.Kit | None = None,
-                  expand: bool = True) -> str:
+                  expand: bool = True, res: str = NOMINAL, cap: str = NOMINAL) -> str:
     """Set the deck's process section, supply and temperature for one of the project's own runs.
 
     A Monte Carlo run swaps the plain section for the _mm one and fixes the seed, so that the
     committed decks never name a mismatch section themselves. The section's own lines replace
     the .lib line, because ngspice takes seconds to scan the whole library for one section.
+    High or low res and cap swap the section's resistor and capacitor includes.
     """
     kit = kit or kitmod.find()
     matches = LIB_LINE.findall(deck)
@@ -80,7 +123,11 @@ def corner_header(deck: str, process: str, vdd: float, temp: float,
             lines = kit.section_lines(section)
         except kitmod.KitError as error:
             raise RunError(str(error)) from None
-        body = "\n".join([f"* models: section {section} of {kit.models}", *lines])
+        lines = rescap_lines(lines, res, cap)
+        label = section if res == cap == NOMINAL else f"{section}, res {res}, cap {cap}"
+        body = "\n".join([f"* models: section {label} of {kit.models}", *lines])
+    elif res != NOMINAL or cap != NOMINAL:
+        raise RunError("high or low res and cap need the expanded section")
     else:
         body = f".lib {kit.models} {section}"
     deck = LIB_LINE.sub(lambda _match: body, deck, count=1)

@@ -13,13 +13,13 @@ make test
 
 `.ci/run` installs the system packages it needs and runs `make test`.
 
-Other targets: `make size` writes `design/sizes.toml` and the sizing report, and `make corners` and `make mc` run the cell's own corner and Monte Carlo studies (outside CI) and write their reports under `doc/reports/`.
+Other targets: `make size` writes `design/sizes.toml` and the sizing report, and `make corners`, `make mc` and `make crossings` run the cell's own corner, Monte Carlo and crossing studies (outside CI) and write their reports under `doc/reports/`. `make mc SAMPLES=1000` takes seeds 1 to 1000 instead of the default 40. `make plots` draws the cell's figures into `doc/figures/`, and `make hand` compares the hand equations with the schematic testbenches over the full grid.
 
 ## Tools
 
 | tool | used for |
 |---|---|
-| Python 3.11 with numpy, scipy, pandas, jinja2, spicelib, pytest | the package and its tests (`make setup` installs them) |
+| Python 3.11 with numpy, scipy, pandas, jinja2, spicelib, matplotlib, pytest | the package and its tests (`make setup` installs them); matplotlib was added for the figures of `make plots` |
 | ngspice | every simulation, one thread per run |
 | Magic | drawing the layout from the generated Tcl |
 | `signoff` | the project's sign-off: KLayout and Magic DRC, Magic and netgen LVS, extraction, the specification rows on the extracted netlists, and the deliberate faults |
