@@ -32,9 +32,10 @@ signoff: build
 	signoff run signoff/z8t.toml -j $(JOBS)
 
 corners: netlists layout
-	signoff extract signoff/z8t.toml z8t_cell
+	signoff extract signoff/z8t.toml z8t_cell drwb_sa
 	$(PYTHON) -m flux_octet.corners corners -j $(CORES)
 	$(PYTHON) -m flux_octet.corners corners --block drwb_sa -j $(CORES)
+	$(PYTHON) -m flux_octet.corners corners --block z8t_column16 -j $(CORES)
 
 mc: netlists layout
 	signoff extract signoff/z8t.toml z8t_cell
@@ -47,7 +48,7 @@ plots: netlists layout
 
 crossings: netlists layout
 	signoff extract signoff/z8t.toml z8t_cell drwb_sa
-	$(PYTHON) -m flux_octet.crossings
+	$(PYTHON) -m flux_octet.crossings -j $(CORES)
 
 hand: netlists
 	$(PYTHON) -m flux_octet.handcheck -j $(CORES)

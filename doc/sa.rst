@@ -38,7 +38,7 @@ VSS     supply     nfet sources and p-substrate
 ======  =========  ====================================================================
 
 The inner nets IN and INB (latch nodes), RS_B (read switch gate) and WSE (write enable of the
-buffers) are labelled in the top cell, so that the testbenches can probe IN and INB after
+buffers) must be labelled in the top cell, because the testbenches probe IN and INB after
 extraction.
 
 Operation
@@ -48,16 +48,17 @@ In a read, PRE_B rises to end the precharge, RSE turns the read switches on and 
 discharges one read bitline, so IN and INB follow the RBL pair apart. SAE then turns on the tail
 of the latch and RSE falls, which opens the read switches a gate delay later. The latch resolves
 IN and INB to the rails. DOUT is driven from IN through the inverter OI0, the output latch and
-the tri-state driver, and it is high when RBL has fallen, which is when the cell stores Q = 1. The output latch is opened by OLE
-after SAE and closed again before precharge restarts, so DOUT holds its data until the next read.
+the tri-state driver, and it is high when RBL has fallen, which is when the cell stores Q = 1.
+The output latch is opened by OLE after SAE and closed again before precharge restarts, so DOUT
+holds its data until the next read.
 
 In a write, every column of the row is read first. An unselected column senses its own cell
-(read switches on); a selected one keeps its read switches off and its latch is forced by the write
-buffers from DIN. After SAE, WBE turns on the write-back drivers, which pull low the WBL whose
+with its read switches on. A selected one keeps its read switches off, and its latch is forced by
+the write buffers from DIN. After SAE, WBE turns on the write-back drivers, which pull low the WBL whose
 latch node is high, and only then does WWL rise in the array.
 
 The switch decoder follows Table I of the reference paper. An entry is on when the switch
-conducts; WS and WSB stand for the two write buffers, on only with DIN at 1 and at 0.
+conducts. WS and WSB stand for the two write buffers, which are on only with DIN at 1 and at 0.
 
 ==========  =============  ==============  ===============  ================
 switch      selected read  selected write  unselected read  unselected write
@@ -88,8 +89,8 @@ Devices
 -------
 
 The slice has 78 devices, 87 transistors once the fingers are repeated (the netlist repeats an
-instance for every finger and never uses ``m=``). The analog core is listed in full; the output
-path and the decoder are static gates.
+instance for every finger and never uses ``m=``). The analog core is listed in full, and the
+output path and the decoder, which are static gates, by gate.
 
 ======  ======  =====  =====  ======  =========  ================================
 device  kind    drain  gate   source  role       function
@@ -126,13 +127,13 @@ OI0           IN to D                                     logic
 OI1           INB to DD, a dummy that loads INB like OI0  logic
 TDN, TDP      DD to DX, held off (the twin of TN, TP)     logic
 TN, TP        transmission gate D to X, open while OLE    logic
-XI            X to XB                                     logic
+XI            X to XB                                     drive_p, drive_n
 KP1 to KN1    clocked keeper of X, active while OLE low   keeper
 NRST          pulls X low while RESET                     logic
 OP1 to ON1    tri-state inverter XB to DOUT, on with MUX  out_p, out_n
 SB, DB, EB    SEL, DIN, WE inverted                       logic
 RSA, RSI      AOI22 and inverter giving RS                logic
-RSD           NAND of RSE and RS giving RS_B              logic
+RSD           NAND of RSE and RS giving RS_B              drive_p, drive_n
 WSA, WSD      AOI22 and NOR giving WSE                    logic
 ============  ==========================================  ============================
 
@@ -156,8 +157,10 @@ writeback  1.0    0.15  2        drives a 16-row WBL
 logic_n    0.42   0.15  1        smallest bin
 logic_p    0.84   0.15  1        twice the nfet width
 keeper     0.42   0.5   1        weak, so that the transmission gate wins
-out_n      0.84   0.15  1        drives the shared DOUT line
+out_n      1.26   0.15  1        pulls the shared DOUT line low at fs, 1.2 V, -40 C
 out_p      0.84   0.15  2        drives the shared DOUT line
+drive_n    1.68   0.15  1        RS_B and XB drivers, which carry long wires
+drive_p    1.26   0.15  1        RS_B and XB drivers
 =========  =====  ====  =======  ===============================================
 
 Every finger of the latch, tail and read switches is at least 0.525 um wide, so that a copy with
@@ -195,20 +198,44 @@ total                                                         7.33
 ======  =======================  ==============  ===========  ============
 
 The hand sigma is compared with the Monte Carlo sigma below. The sensitivities themselves were
-measured without mismatch at tt, 1.8 V, 27 C by putting a 20 mV source in series with the gate of
-one device (section Second methods): 0.93 for N0, 0.01 for P0 and 0.13 for PG0. The pair and the
-pfets match the hand model, and the read switch is larger than its charge estimate, because the
-switch also conducts while IN falls. The two differences nearly cancel in the sum.
+measured in the same Monte Carlo run, without mismatch at tt, 1.8 V, 27 C, by putting a 20 mV
+source in series with the gate of one device: 0.93 for N0, 0.01 for P0 and 0.13 for PG0. The pair
+and the pfets match the hand model, and the read switch is larger than its charge estimate,
+because the switch also conducts while IN falls. The two differences nearly cancel in the sum.
 
 Layout
 ------
 
-.. note::
+The slice is drawn by ``flux_octet/layout/sa.py`` as generated Magic Tcl, from the device table,
+the truth table and the sizes, on the 5 nm grid and from the kit's own logic rules. It is exactly
+one column pitch wide (7.49 um, the cell's 7.35 um and a 0.14 um gap) and 51.66 um high
+(386.9 um2). RBLB, WBL, WBLB and RBL run on metal1 at the x positions of the cell's bitline columns
+and reach the slice's top edge, where the column's cells land on them. The lines common to every
+column (PRE_B, RSE, SAE, WE, WBE, OLE, READ, WRITE, RESET, VDD and VSS) run across the full width
+on metal2 and abut the neighbouring slice. SEL, DIN, MUX and DOUT are pins of each slice on
+metal2, and IN, INB, RS_B and WSE are labelled on metal2 so that the testbenches can probe them
+after extraction.
 
-   To be filled when the slice's layout arrives: pitch
-   and bitline positions against the cell tiling, placement of the input pair, the mirror-image
-   crossovers, DRC and LVS results, and the extracted wiring capacitance. Until then
-   ``signoff/z8t.toml`` lists the slice with ``layout = ""`` and its rows hold the schematic.
+The devices sit in thirteen rows with routing channels between them, each row with its own well or
+substrate tap (``flux_octet/layout/strip.py``), and the nets are routed by a channel router
+(``flux_octet/layout/route.py``) on metal1 stubs, metal2 tracks and vertical runs on metal3 and
+metal4. The input pair is a cross quad over two rows (N0a N1a above N1b N0b). Every row that touches
+IN or INB is the mirror image of itself about the slice's centre line, with IN and INB, RBL and
+RBLB and WBL and WBLB exchanged, and every vertical run near the latch lies on the centre line or
+is one of a mirrored pair. IN and INB cross once, between the two rows of the input pair, inside a
+ring of VSS shields. The write buffers sit in a strip of their own below the sense inverters, with
+their gates facing away from the latch. The coupling of IN and INB to every other net therefore
+matches, which matters more than their totals: in an earlier drawing with equal totals within
+0.25 fF, IN coupled 0.22 fF to SAE and INB 0.49 fF, and the extracted slice had a systematic offset
+of 13 mV at tt and 487 mV at fs_cold.
+
+DRC (the kit's KLayout deck and Magic's full rules) finds no violation, LVS matches 87 devices and
+19 ports, and the extraction adds about 140 fF of wiring. A change of one truth-table entry
+changes the tie of one decoder input in the layout as it does in the netlist
+(``tests/test_layout_sa.py`` checks LVS of both for the RS entry of an unselected write). The
+generator draws the slice at every pitch from 7.44 um to about 9.17 um, which covers the pull-up
+fault's wider cell. Below 7.44 um the output strip, with its wider RS_B and XB drivers, no
+longer fits, which leaves 50 nm of margin at the design's pitch.
 
 Testbenches
 -----------
@@ -222,11 +249,13 @@ pair.
 
 The 15 fF is the capacitance of RBL in a 16-row column of the extracted cell. The bitline_cap
 testbench places 16 extracted ``z8t_cell`` instances on one RBL, every row unselected and alternate
-rows storing 1, and takes the small-signal capacitance at the precharge level: 14.75 fF at tt,
-1.8 V, 16.29 fF at ss, 1.2 V, 125 C and 13.90 fF at ff, 1.95 V, -40 C. Each cell adds 0.40 fF of
-wiring (the extraction's capacitors on RBL) and about 0.5 fF of NR drain junction and overlap. The
-small-signal value is taken because the differential that the latch sees is a few tens of mV about
-the precharge level, and one value serves every corner, so the middle of the range was chosen.
+rows storing 1, and takes the small-signal capacitance at the precharge level: 14.82 fF at tt,
+1.8 V, 16.36 fF at ss, 1.2 V, 125 C and 13.97 fF at ff, 1.95 V, -40 C (the Monte Carlo run below,
+which runs bitline_cap on the cell extracted by ``signoff extract signoff/z8t.toml z8t_cell``).
+Each cell adds 0.40 fF of wiring (the extraction's capacitors on RBL) and about 0.5 fF of NR drain
+junction and overlap. The small-signal value is taken because the differential that the latch sees
+is a few tens of mV about the precharge level, and one value serves every corner, so the middle of
+the range was chosen.
 
 The read current is a current source sized to move a bitline by a set drive on its 15 fF alone.
 Because the switches connect IN and INB while the current flows, the latch nodes share the charge,
@@ -289,8 +318,8 @@ row (figure)                            bound            result
 ======================================  ===============  =============================================
 sa_offset_sigma (``offset_mv``)         at most 15 mV    7.18 mV over 40 samples at tt
 sa_offset_systematic (``offset_mv``)    -5 to 5 mV       -0.085 mV at fs_cold, worst of 5 corners
-kickback (``kick_mv``)                  measured         1.02 mV at sf_hot; below 0.002 mV elsewhere
-sa_output_delay (``sae_dout_ns``)       measured         1.329 ns at ss_hot; 1.990 ns at fs_cold
+kickback (``kick_mv``)                  measured         1.02 mV at sf_hot, below 0.002 mV elsewhere
+sa_output_delay (``sae_dout_ns``)       measured         1.329 ns at ss_hot, 1.990 ns at fs_cold
 ======================================  ===============  =============================================
 
 The SAE-to-DOUT delay per corner is 0.454 ns at tt, 1.329 ns at ss_hot, 0.333 ns at ff_cold,
@@ -300,32 +329,61 @@ of 0 there is slower than the read of 1.
 
 Without mismatch the latch decides on the systematic offset alone, within tens of uV, so it stays
 near its metastable point while the read switches are still on and the kickback is tiny. At
-sf_hot it resolved within the overlap and pulled one bitline by 1.02 mV. Under mismatch a latch
-resolves at once and kicks harder: one 20 % narrow input device gave 6.96 mV at tt.
+sf_hot it resolved within the overlap and pulled one bitline by 1.02 mV. A lopsided latch
+resolves at once and kicks harder (section Deliberate fault).
+
+``python3 -m flux_octet.corners corners --block drwb_sa --sizes tests/cases/drwb_sa_sizes.toml``
+(the corner study of ``make corners``, at commit 3a2edfa) ran the three testbenches at all 45
+points of the full grid. The offset without mismatch stayed within 0.1 mV of zero everywhere. The
+kickback was largest at ff, 1.95 V, 125 C (9.9 mV), where the latch is fastest, and the
+SAE-to-DOUT delay was longest at sf, 1.2 V, -40 C (2.494 ns).
 
 Monte Carlo
 -----------
 
-.. note::
+``make mc`` runs the offset testbench over seeds 1 to 1000 at tt and ss_hot and writes the report
+SA offset Monte Carlo. The figures below come from its run on the schematic with the sizes above
+(``python3 -m flux_octet.corners mc --block drwb_sa --sizes tests/cases/drwb_sa_sizes.toml
+--samples 1000``, at commit f78e481 with the slice's files not yet committed), 2009 ngspice runs in
+81 min on two workers.
 
-   To be filled from ``make mc`` over seeds 1 to 1000 at tt and ss_hot (the report SA
-   offset Monte Carlo): mean, sigma, least and greatest with their seeds, and the margin
-   against 15 mV, with the hand sigma beside them.
+================  =========  ==========  ==================  ====================  ================  ================
+point             mean (mV)  sigma (mV)  least (mV), seed    greatest (mV), seed   15 mV less sigma  15 mV over sigma
+================  =========  ==========  ==================  ====================  ================  ================
+tt, 1.8 V, 27 C   0.23       7.33        -19.9, seed 193     27.0, seed 389        7.7 mV            2.05
+ss, 1.2 V, 125 C  0.18       6.94        -18.4, seed 193     24.3, seed 389        8.1 mV            2.16
+================  =========  ==========  ==================  ====================  ================  ================
+
+Over seeds 1 to 40 the sigma is 7.18 mV at tt, the same as signoff's 40 samples, and 6.91 mV at
+ss_hot. The hand sigma is 7.33 mV, equal to the sigma over the 1000 seeds at tt to the second
+decimal. The spread at ss_hot is 5 % smaller than at tt.
 
 .. figure:: figures/sa_offset_histogram.png
 
-   Offset at the RBL pair over the mismatch seeds of ``make mc`` at tt and ss_hot.
+   Offset at the RBL pair over seeds 1 to 1000 at tt and ss_hot, from the run above.
 
 IN and INB capacitance
 ----------------------
 
-.. note::
+``python3 -m flux_octet.capbalance build/extracted/drwb_sa.spice`` sums the capacitance from IN
+and from INB to every other net in the C-only extraction of ``signoff extract signoff/z8t.toml
+drwb_sa`` (a capacitor between IN and INB counts for both) and fails above 0.2 fF of difference.
+On the drawn slice IN carries 15.121 fF and INB 15.119 fF, and each net couples to both within
+0.019 fF:
 
-   To be filled when the slice's layout arrives, with the capacitance balance of the extracted
-   slice: ``python3 -m flux_octet.capbalance build/extracted/drwb_sa.spice`` sums the
-   capacitance from IN and from INB to every other net in a C-only extraction (a capacitor
-   between IN and INB counts for both) and fails above 0.2 fF of difference. The figures, the
-   command and the commit go here, with the systematic offset of the extracted slice beside them.
+==========  ==========  ===========
+net         to IN (fF)  to INB (fF)
+==========  ==========  ===========
+SAE         0.386       0.386
+tail        0.816       0.815
+PRE_B       1.103       1.102
+RS_B        1.582       1.582
+WBE         0.531       0.532
+OLE         0.179       0.170
+VDD         3.077       3.089
+VSS         4.283       4.293
+IN to INB   2.400       2.400
+==========  ==========  ===========
 
 The check reads capacitor lines as Magic writes them (``C12 IN VSS 1.2e-16``, or with suffixes
 such as ``0.31f``), joins continuation lines, matches net names without regard to case, and fails
@@ -339,12 +397,12 @@ Second methods
 ======================  ==============================================  =========================================
 figure                  second source                                   comparison
 ======================  ==============================================  =========================================
-offset sigma            Pelgrom hand model with sensitivities           7.33 mV against 7.18 mV (seeds 1 to 40,
-                                                                        tt); the test allows 30 % over seeds
-                                                                        1 to 16
+offset sigma            Pelgrom hand model with sensitivities           7.33 mV against 7.33 mV (seeds 1 to
+                                                                        1000, tt), and the test allows 30 %
+                                                                        over seeds 1 to 16
 offset sensitivities    20 mV gate source on one device, no mismatch    hand 1, 0 and 0.075 against 0.93, 0.01
                                                                         and 0.13 (N0, P0, PG0)
-bitline capacitance     bitline_cap on 16 extracted cells               15 fF against 13.90 to 16.29 fF
+bitline capacitance     bitline_cap on 16 extracted cells               15 fF against 13.97 to 16.36 fF
 offset search           a run with the window just inside and just      the same figure inside, no figure outside
                         outside the flip of a narrow-device copy
 capacitance balance     hand count of the fixture's capacitors on IN    0.716 fF, equal
@@ -358,9 +416,22 @@ Deliberate fault
 ----------------
 
 The fault with one SA input device 20 % narrow (latch_n0 at 0.8 um a finger) is aimed at row
-sa_offset_systematic. Its sigma barely moves (hand 7.33 to 8.07 mV), so only the systematic row
-can catch it. Without mismatch the schematic gave -31.9 mV at tt, -6.1 mV at ss_hot, -32.6 mV at
-ff_cold, -4.9 mV at fs_cold and -40.6 mV at sf_hot, so it fails the row at four corners. The
-offset is smallest at 1.2 V, where the pair runs near threshold and a width error maps to a few
+sa_offset_systematic. With the schematic written for those sizes, ``signoff sim signoff/z8t.toml
+sa_offset sa_kickback --schematic --corner tt,ss_hot,ff_cold,fs_cold,sf_hot --samples 0`` and
+``signoff sim signoff/z8t.toml sa_offset --schematic --corner tt`` (commit 3a2edfa) gave:
+
+=========  =========================  ===============
+corner     ``offset_mv`` (mV)         ``kick_mv`` (mV)
+=========  =========================  ===============
+tt         -31.9                      6.96
+ss_hot     -6.1                       3.94
+ff_cold    -32.6                      7.05
+fs_cold    -4.9                       2.65
+sf_hot     -40.6                      8.75
+=========  =========================  ===============
+
+The row fails at four of the five corners, so the fault is caught. The sigma over 40 samples at tt
+moved only from 7.18 to 7.64 mV (hand 7.33 to 8.07 mV), so the sigma row alone could not catch it.
+The offset is smallest at 1.2 V, where the pair runs near threshold and a width error maps to a few
 thermal voltages instead of half an overdrive. The patch and its ``[[fault]]`` entry follow the
 ``[drwb_sa]`` table in ``design/sizes.toml``.

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import BUILD, netlist
 from . import kit as kitmod
-from .blocks import cell, sa
+from .blocks import cell, column, sa
 from .spice import env, runner
 
 DECKS = BUILD / "benches"
@@ -19,8 +19,12 @@ RUNS = runner.RUNS / "benches"
 CELL_FILE = f"{cell.NAME}.spice"
 
 # each block's netlist, and the blocks whose netlists its benches include before its own
-NETLISTS = {cell.NAME: netlist.cell_netlist, sa.NAME: netlist.sa_netlist}
-INCLUDES = {cell.NAME: (), sa.NAME: ()}
+NETLISTS = {cell.NAME: netlist.cell_netlist, sa.NAME: netlist.sa_netlist,
+            column.NAME: netlist.column_netlist}
+INCLUDES = {cell.NAME: (), sa.NAME: (), column.NAME: (cell.NAME, sa.NAME)}
+COLUMN_TIMING = {"split_v": 1.5, "period_low": "12n", "period_high": "5n", "first_edge": "2.5n",
+                 "reset_end": "0.4n", "hold": "0.5n", "slew": "50p", "step": "10p", "max_step": "50p",
+                 "dout_load": "5f"}
 
 
 # a read of the SA slice: bitline capacitance of a 16-row column, phase edges in s, DOUT load
@@ -63,6 +67,13 @@ BENCHES = {bench.name: bench for bench in (
     Bench("sa_kickback", ("kick_mv",), dict(SA_READ), block=sa.NAME),
     Bench("sa_output", ("sae_dout_ns",), dict(SA_READ, hold=4e-9, precharge=1e-9, sensed_mv=50),
           block=sa.NAME),
+    Bench("column_read", ("access_ns", "dv_sae_mv"),
+          {**COLUMN_TIMING, "row": 15, "expect_one": 1, "expect_zero": 0, "waves": ""}, block=column.NAME),
+    Bench("column_write", ("wb_slack_ns", "wwl_close_ns"),
+          {**COLUMN_TIMING, "row": 15, "other": 0, "waves": ""}, block=column.NAME),
+    Bench("column_powerup", ("read_errors",),
+          {**COLUMN_TIMING, "row": 15, "reset": 1, "reset_start": "0.5n", "reset_end": "1.5n",
+           "first_edge": "3.5n", "sample": "50p", "busy_state": column.BUSY_STATE}, block=column.NAME),
 )}
 
 # second methods, run only by the project
@@ -75,6 +86,7 @@ STUDIES = {bench.name: bench for bench in (
     Bench("halfselect_mc", ("flips", "instances"), {"instances": 40, "step": "1p", "open": "2n",
                                                     "close": "2.02n", "stop": "4n"}),
     Bench("bitline_cap", ("rbl_ff",), {"rows": 16, "frequency": "1meg"}),
+    Bench("rwl_drop", ("rwl_drop_mv",), {"current": "4.1m"}, block=column.NAME),
 )}
 
 

@@ -69,8 +69,8 @@ def capacitors(path: Path) -> list:
             continue
         kind = line[0].lower()
         if kind == "r":
-            raise BalanceError(f"{path}:{number}: a resistor splits the nets; the check reads a "
-                               "C-only extraction")
+            raise BalanceError(f"{path}:{number}: a resistor splits the nets, and the check "
+                               "reads a C-only extraction")
         if kind != "c":
             continue
         fields = line.split()
@@ -89,7 +89,7 @@ def capacitors(path: Path) -> list:
 
 
 def node_sum(found, node: str) -> tuple:
-    """(capacitance in fF, count) from `node` to every other net; SPICE names ignore case."""
+    """(capacitance in fF, count) from `node` to every other net, whatever the case of its name."""
     key = node.lower()
     total, count = 0.0, 0
     for first, second, value in found:

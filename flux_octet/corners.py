@@ -11,12 +11,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
 import pandas as pd
 
-from . import BUILD, ROOT, benches, netlist, rst
+from . import BUILD, ROOT, benches, column_timing, netlist, rst
 from . import devices as devicemod
 from . import spec as specmod
-from .blocks import cell, sa
+from .blocks import cell, column, sa
 from .blocks import sizes as sizesmod
 from .blocks.sizes import SizeError
 from .hand import cell as handcell
@@ -110,6 +111,37 @@ SHIFT_V = 0.02
 SHIFTED = {"latch_n0": ("N0", "INB", 1), "latch_p": ("P0", "INB", -1), "rs": ("PG0", "RS_B", -1)}
 BITLINE_CORNERS = ("tt", "ss_hot", "ff_cold")
 
+COLUMN_FIGURES = (
+    Figure("column_read", "access_ns", HIGH, "ns", "read_access"),
+    Figure("column_read", "dv_sae_mv", LOW, "mV", "sense_margin"),
+    Figure("column_write", "wb_slack_ns", LOW, "ns", "writeback_slack"),
+    Figure("column_write", "wwl_close_ns", LOW, "ns", "writeback_close"),
+    Figure("column_powerup", "read_errors", HIGH, "", "powerup_recovery"),
+)
+COLUMN_TIMING_POINT = specmod.Point("tt", "tt", 1.2, 27.0)
+COLUMN_RUNS = runner.RUNS / "studies" / "column"
+COLUMN_EXTRACT_COMMAND = f"signoff extract signoff/z8t.toml {cell.NAME} {sa.NAME}"
+# each candidate bench is timed this often, the benches taking turns, and its least time counts
+TIMING_ROUNDS = 2
+# repeated runs of one column deck on the shared machine spread by about this share, so a bench
+# within it of the fastest counts as equally short and the one judging more rows is taken
+TIMING_SPREAD = 0.1
+WAVES = "edges.txt"
+# edges of column_timing's tables and the deck's own measurement of each, in s
+DECK_EDGES = {
+    "column_read": {"RWL15 falls": "t_rwl_one", "SAE rises": "t_sae_one",
+                    "DOUT crosses VDD/2": "t_dout_one"},
+    "column_write": {"WBL at 10 % of VDD": "t_wb_zero", "WWL0 rises": "t_open_zero",
+                     "WWL0 below 10 % of VDD": "t_shut_zero",
+                     "PRE_B falls, precharge on": "t_pre_zero"},
+}
+EDGE_TOLERANCE_NS = 0.002
+NOT_MEASURED = re.compile(r"\bnot (measured|timed)\b")
+MEASURE_FAILED = re.compile(r"^\s*meas\s+\w+\s+(\w+)\s.*\bfailed!\s*$", re.IGNORECASE)
+# what ngspice says next about a failed measurement, and about a line that uses its result
+MEASURE_INTERVAL = re.compile(r"^\s*Error: measure\s+(\w+)\s.*out of interval\s*$")
+MEASURE_USED = re.compile(r'^\s*Error: RHS "(.*)" invalid\s*$')
+
 
 @dataclass(frozen=True)
 class Summary:
@@ -196,6 +228,49 @@ class SaMonteCarlo:
     label: str
 
 
+@dataclass(frozen=True)
+class ColumnNetlists:
+    """Staged copies of the cell's, the slice's and the column's netlists, in that order."""
+    paths: tuple
+    origins: tuple
+    extracted: bool
+
+    @property
+    def digest(self) -> str:
+        text = "".join(Path(path).parent.name for path in self.paths)
+        return hashlib.sha1(text.encode()).hexdigest()[:10]
+
+    @property
+    def label(self) -> str:
+        if self.extracted:
+            return f"the extracted ``{cell.NAME}`` and ``{sa.NAME}``"
+        return f"the ``{cell.NAME}`` and ``{sa.NAME}`` schematics"
+
+
+@dataclass(frozen=True)
+class ColumnRun:
+    bench: str
+    point: object
+    figures: dict
+    period_ns: float
+    cycle_ns: float | None = None
+    reason: str = ""
+    seconds: float = 0.0
+    edge_error_ns: float | None = None
+
+    @property
+    def missing(self) -> list:
+        return [name for name in benches.bench(self.bench).figures if name not in self.figures]
+
+
+@dataclass(frozen=True)
+class ColumnStudy:
+    """The chosen bench, the run times of every candidate by round, and the grid runs."""
+    bench: str
+    times: dict
+    runs: list
+
+
 # grid and inputs
 
 def grid(processes=PROCESSES, temperatures=TEMPERATURES, supplies=SUPPLIES) -> list:
@@ -236,7 +311,7 @@ def check_netlist(path: Path = EXTRACTED, block: str = cell.NAME) -> Path:
         raise StudyError(f"extracted netlist {path} not found; run signoff extract "
                          f"signoff/z8t.toml {block} first (make corners and make mc do)")
     wanted = [block.lower(), *(port.lower() for port in PORTS[block])]
-    for line in path.read_text().splitlines():
+    for line in logical_lines(path.read_text()):
         fields = line.split()
         if fields and fields[0].lower() == ".subckt":
             if [field.lower() for field in fields[1:]] == wanted:
@@ -244,6 +319,17 @@ def check_netlist(path: Path = EXTRACTED, block: str = cell.NAME) -> Path:
             raise StudyError(f"{path}: subcircuit line {line.strip()!r} is not "
                              f"{block} {' '.join(PORTS[block])}")
     raise StudyError(f"{path}: no .subckt line")
+
+
+def logical_lines(text: str) -> list:
+    """SPICE lines with their continuation lines (a leading +) joined on."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
 
 
 def git_state(root: Path = ROOT) -> tuple:
@@ -1053,10 +1139,470 @@ def sa_mc_command(samples: int, sizes_path: Path | None = None) -> str:
     return "make mc" if samples == SA_SAMPLES else f"make mc SA_SAMPLES={samples}"
 
 
+# the column
+
+def binding_rows(spec, block: str) -> list:
+    """Rows of a block judged without mismatch by a bench of the project's own."""
+    return [row for row in spec.rows if row.cell == block and not row.stretch and not row.samples
+            and row.bench in benches.BENCHES and has_bound(row)]
+
+
+def shown(path: Path) -> str:
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def column_netlists(cell_path: Path | None = None, slice_path: Path | None = None,
+                    schematic: bool = False) -> ColumnNetlists:
+    """Copies of the cell's and the slice's netlists (their extractions unless `schematic`) and
+    of the column's schematic, taken once, so that a new extraction cannot change a study
+    half way."""
+    if schematic and (cell_path is not None or slice_path is not None):
+        raise StudyError("give extracted netlists or ask for the schematics, not both")
+    staged, origins = [], []
+    try:
+        for block, path in ((cell.NAME, cell_path), (sa.NAME, slice_path)):
+            if schematic:
+                staged.append(benches.stage_netlist(block))
+                origins.append(f"schematic, sizes of {shown(sizesmod.SIZES)}")
+                continue
+            path = check_netlist(extracted(block) if path is None else path, block)
+            staged.append(benches.stage_netlist(block, netlist_path=path))
+            origins.append(f"extraction, {shown(path)}")
+        staged.append(benches.stage_netlist(column.NAME))
+    except (SizeError, runner.RunError) as error:
+        raise StudyError(str(error)) from None
+    origins.append(f"schematic, sizes of {shown(sizesmod.SIZES)}")
+    return ColumnNetlists(tuple(staged), tuple(origins), not schematic)
+
+
+def deck_reason(log: str) -> str:
+    """The line in which a column deck says why it printed no figure."""
+    for line in log.splitlines():
+        if NOT_MEASURED.search(line):
+            return line.strip()
+    return ""
+
+
+def run_column(name: str, point, netlists: ColumnNetlists, tag: str = "",
+               rc: str = runner.NOMINAL) -> ColumnRun:
+    """One run of a column bench at one point, with the cycle it times read from its waveform.
+
+    A figure that the deck leaves out is a failure of the column and is kept as such. An
+    ngspice error or a garbled figure fails the study instead.
+    """
+    try:
+        chosen = benches.bench(name)
+    except KeyError as error:
+        raise StudyError(str(error)) from None
+    if chosen.block != column.NAME:
+        raise StudyError(f"{name} is not a testbench of {column.NAME}")
+    waves = name in column_timing.RUNS and "waves" in chosen.values
+    deck = runner.corner_header(benches.render(name, "", **({"waves": WAVES} if waves else {})),
+                                point.process, point.vdd, point.temp, res=rc, cap=rc)
+    parts = [f"{point.process}_{point.vdd:g}V_{point.temp:g}C"]
+    parts += [part for part in (tag, "" if rc == runner.NOMINAL else f"{rc}rc") if part]
+    folder = COLUMN_RUNS / name / "_".join([*parts, netlists.digest])
+    start = time.perf_counter()
+    log, printed = deck_output(deck, folder, netlists.paths)
+    seconds = time.perf_counter() - start
+    figures = {figure: value_of(printed, figure, folder / "deck.sp")
+               for figure in chosen.figures if figure in printed}
+    try:
+        period = column_timing.period_s(chosen.values, point.vdd)
+    except column_timing.TimingError as error:
+        raise StudyError(f"{name}: {error}") from None
+    complete = len(figures) == len(chosen.figures)
+    reason = "" if complete else deck_reason(log) or "the deck printed no reason"
+    cycle = error_ns = None
+    if waves:
+        cycle, error_ns = cycle_end(name, folder / WAVES, printed, point.vdd, period, complete)
+    return ColumnRun(name, point, figures, 1e9 * period, cycle, reason, seconds, error_ns)
+
+
+def deck_output(deck: str, folder: Path, includes) -> tuple:
+    """(log, figures) of one ngspice run of a column deck.
+
+    A column deck can ask for an edge that a failing column never makes, and ngspice then
+    reports the measurement as failed. That run is kept, so that its missing figure shows
+    where the column stops. Every other error fails the study.
+    """
+    try:
+        result = runner.run_deck(deck, folder, (), includes=includes)
+    except runner.RunError as error:
+        path = Path(folder) / "run.out"
+        if "ngspice reported:" not in str(error) or not path.is_file():
+            raise
+        log = path.read_text()
+        if not measures_failed_alone(log):
+            raise
+        return log, runner.parse_figures(log, (), Path(folder) / "deck.sp")
+    return result.log, result.figures
+
+
+def measures_failed_alone(log: str) -> bool:
+    """True when every complaint in an ngspice log comes from a failed measurement."""
+    complaints = [line for line in log.splitlines() if runner.ERROR.search(line)]
+    failed = {match.group(1).lower() for match in map(MEASURE_FAILED.match, complaints) if match}
+    if not failed:
+        return False
+    for line in complaints:
+        if MEASURE_FAILED.match(line):
+            continue
+        interval = MEASURE_INTERVAL.match(line)
+        if interval and interval.group(1).lower() in failed:
+            continue
+        used = MEASURE_USED.match(line)
+        if used and failed & set(re.findall(r"\w+", used.group(1).lower())):
+            continue
+        return False
+    return True
+
+
+def cycle_end(name: str, path: Path, printed: dict, vdd: float, period: float,
+              complete: bool = True) -> tuple:
+    """(end of the timed cycle after its clock edge, largest difference from the deck's own
+    measurement of the same edges), both in ns, from a run's waveform.
+
+    The end is the last edge of the bench's table in column_timing. A cycle whose edges are
+    not all found has no end if the deck gave no figure either, and fails the study if it did.
+    """
+    table, cycle = column_timing.RUNS[name]
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise StudyError(f"{path}: {error}") from None
+    if data.shape[1] < 1 + max(column_index for _, column_index, _, _ in table):
+        raise StudyError(f"{path} has {data.shape[1]} columns, fewer than its edges need")
+    start = column_timing.seconds(benches.bench(name).values["first_edge"]) + (cycle - 1) * period
+    try:
+        found = dict(column_timing.edges(data, table, vdd, start))
+    except column_timing.TimingError as error:
+        if complete:
+            raise StudyError(f"{path}: the deck timed its cycle, but {error}") from None
+        return None, None
+    error_ns = 0.0
+    for label, figure in DECK_EDGES.get(name, {}).items():
+        if figure not in printed:
+            continue
+        own = start + found[label]
+        difference = 1e9 * abs(own - printed[figure])
+        if difference > EDGE_TOLERANCE_NS:
+            raise StudyError(f"{path}: {label} is at {1e9 * own:.4f} ns on the waveform, but the "
+                             f"deck measured {figure} = {1e9 * printed[figure]:.4f} ns")
+        error_ns = max(error_ns, difference)
+    return 1e9 * max(found.values()), error_ns
+
+
+def time_column(rows, netlists: ColumnNetlists, rounds: int = TIMING_ROUNDS,
+                point=COLUMN_TIMING_POINT) -> dict:
+    """Wall times in s of each row's bench at one point, one for every round."""
+    names = list(dict.fromkeys(row.bench for row in rows))
+    if not names:
+        raise StudyError("no bench to time")
+    times = {name: [] for name in names}
+    # the benches take turns, so that a busy spell of the machine falls on all of them
+    for number in range(1, rounds + 1):
+        for name in names:
+            times[name].append(run_column(name, point, netlists, f"timing{number}").seconds)
+    return times
+
+
+def least_time(seconds) -> float:
+    seconds = list(seconds) if isinstance(seconds, (list, tuple)) else [seconds]
+    if not seconds or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                              and math.isfinite(value) and value > 0 for value in seconds):
+        raise StudyError(f"run times {seconds!r} are not all positive numbers")
+    return float(min(seconds))
+
+
+def pick_bench(times: dict, judged: dict) -> str:
+    """The bench of least time, or one within TIMING_SPREAD of it that judges more rows; among
+    equals the faster, then the first, is kept."""
+    if not times:
+        raise StudyError("no bench to choose from")
+    least = {name: least_time(seconds) for name, seconds in times.items()}
+    shortest = min(least.values())
+    close = [name for name in least if least[name] <= shortest * (1 + TIMING_SPREAD)]
+    return max(close, key=lambda name: (judged.get(name, 0), -least[name]))
+
+
+def column_rows(spec, bench: str) -> list:
+    rows = [row for row in binding_rows(spec, column.NAME) if row.bench == bench]
+    if not rows:
+        raise StudyError(f"{bench} judges no binding row of {column.NAME}")
+    return rows
+
+
+def column_figures(bench: str) -> list:
+    figures = [figure for figure in COLUMN_FIGURES if figure.bench == bench]
+    if not figures:
+        raise StudyError(f"{bench} has no figures of {column.NAME}")
+    return figures
+
+
+def run_column_grid(name: str, netlists: ColumnNetlists, workers: int, points=None) -> list:
+    points = grid() if points is None else list(points)
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(run_column, name, point, netlists) for point in points]
+        return [future.result() for future in futures]
+
+
+def run_column_study(spec, netlists: ColumnNetlists, workers: int) -> ColumnStudy:
+    rows = binding_rows(spec, column.NAME)
+    check_benches(dict.fromkeys(row.bench for row in rows))
+    times = time_column(rows, netlists)
+    judged = {name: sum(row.bench == name for row in rows) for name in times}
+    chosen = pick_bench(times, judged)
+    return ColumnStudy(chosen, times, run_column_grid(chosen, netlists, workers))
+
+
+def column_stops(spec, runs) -> list:
+    """(point, finding, the deck's reason) wherever the column stops working: a figure left
+    out, a figure past its row's bound, or a cycle that ends after its clock period."""
+    stops = []
+    for run in runs:
+        for name in run.missing:
+            stops.append((run.point, f"no {name}", run.reason))
+        for row in column_rows(spec, run.bench):
+            if row.measure not in run.figures:
+                continue
+            value = value_of(run.figures, row.measure, run.point.label)
+            if not row.holds(value):
+                unit = f" {row.unit}" if row.unit else ""
+                text = [figure.text(value) for figure in column_figures(run.bench)
+                        if figure.name == row.measure]
+                shown_value = text[0] if text else f"{value:g}"
+                stops.append((run.point, f"{row.measure} is {shown_value}{unit} against "
+                              f"{bound_text(row)} ({row.name})", ""))
+        if run.cycle_ns is not None and run.cycle_ns > run.period_ns:
+            stops.append((run.point, f"the cycle ends {run.cycle_ns:.3f} ns after its clock "
+                          f"edge, past the {run.period_ns:g} ns period", ""))
+    return stops
+
+
+def stop_sentence(stops) -> str:
+    if not stops:
+        return "The column works at every point of the grid."
+    places = list(dict.fromkeys(point.label for point, _, _ in stops))
+    return (f"The column stops working at {len(places)} of the {len(grid())} points: "
+            f"{listing(places)}.")
+
+
+def column_corners_text(spec, study: ColumnStudy, netlists: ColumnNetlists,
+                        info: RunInfo) -> str:
+    """Page for the column over the full grid."""
+    chosen = study.bench
+    rows = column_rows(spec, chosen)
+    figures = column_figures(chosen)
+    runs = list(study.runs)
+    wanted = {(point.process, point.vdd, point.temp) for point in grid()}
+    found = [(run.point.process, run.point.vdd, run.point.temp) for run in runs]
+    if len(found) != len(set(found)) or set(found) != wanted:
+        raise StudyError(f"{len(runs)} runs of {chosen} do not cover the {len(wanted)} points "
+                         "of the grid once each")
+    if any(run.bench != chosen for run in runs):
+        raise StudyError(f"the grid holds runs of a bench other than {chosen}")
+    if chosen not in study.times:
+        raise StudyError(f"{chosen} was not timed")
+    corner_names = {(corner.process, corner.vdd, corner.temp): corner.name
+                    for corner in spec.corners}
+    waves = chosen in column_timing.RUNS
+    stops = column_stops(spec, runs)
+
+    out = [".. generated by flux_octet.corners (make corners, python3 -m flux_octet.corners "
+           "corners --block z8t_column16); do not edit by hand", ""]
+    out += rst.title("Column corners")
+    out += [f"The ``{column.NAME}`` schematic, with {netlists.label}, was run through the "
+            f"{chosen} testbench at every point of the full grid: processes tt, ss, ff, sf and "
+            "fs, temperatures -40, 27 and 125 C, and supplies 1.2, 1.8 and 1.95 V, all without "
+            "mismatch. The column is not drawn yet, so its row drivers, timer, latches and "
+            "wiring are the schematic's, and only the cell and the slice carry the capacitance "
+            "of their layouts. " + info.sentence("the column"), ""]
+    frame = pd.DataFrame([{"block": block, "netlist": origin,
+                           "copy": f"{Path(path).parent.name}/{Path(path).name}"}
+                          for block, origin, path in zip((cell.NAME, sa.NAME, column.NAME),
+                                                         netlists.origins, netlists.paths)])
+    out += table(frame)
+    out += ["", "The copy is the file that every run included, under the run folder's "
+            "``netlists`` folder, named by a hash of its text."
+            + (f" The extractions were written by ``{COLUMN_EXTRACT_COMMAND}``."
+               if netlists.extracted else ""), ""]
+
+    out += rst.title("Choice of testbench", "-")
+    rounds = max(len(seconds) if isinstance(seconds, (list, tuple)) else 1
+                 for seconds in study.times.values())
+    often = {1: "once", 2: "twice"}.get(rounds, f"{rounds} times")
+    out += [f"Every column testbench that judges a binding row was run {often} at "
+            f"{COLUMN_TIMING_POINT.label} on the same netlists, the benches taking turns, and "
+            "its least wall time counts. A bench within "
+            f"{100 * TIMING_SPREAD:.0f} % of the fastest counts as equally short, because "
+            "repeated runs of one deck on the shared machine spread by about that much, and "
+            "of those the one that judges more rows is taken.", ""]
+    records = []
+    for name, seconds in study.times.items():
+        seconds = list(seconds) if isinstance(seconds, (list, tuple)) else [seconds]
+        record = {"bench": name, "rows": ", ".join(row.name for row in binding_rows(spec, column.NAME)
+                                                    if row.bench == name)}
+        for number in range(rounds):
+            record[f"run {number + 1} (s)"] = (f"{seconds[number]:.1f}" if number < len(seconds)
+                                               else "")
+        record["least (s)"] = f"{least_time(seconds):.1f}"
+        record["chosen"] = "yes" if name == chosen else "no"
+        records.append(record)
+    out += table(pd.DataFrame(records))
+    least = {name: least_time(seconds) for name, seconds in study.times.items()}
+    fastest = min(least, key=least.get)
+    out += ["", f"{chosen} was chosen, at {least[chosen]:.1f} s."
+            + ("" if fastest == chosen else
+               f" {fastest} took {least[fastest]:.1f} s, which is within the spread, and "
+               f"judges fewer rows."), ""]
+
+    out += rst.title("Rows", "-")
+    out += [f"The rows that {chosen} judges are listed below. The specification judges them at "
+            "the points named, and this page applies their bounds at every point of the grid, "
+            "with the specification's corners marked in the tables.", ""]
+    frame = pd.DataFrame([{"row": row.name, "figure": row.figure, "bound": bound_text(row),
+                           "judged at": listing([point.label for point in spec.points(row.name)])}
+                          for row in rows])
+    out += table(frame)
+    out += [""]
+
+    out += rst.title("Figures", "-")
+    unit_of = {figure.name: figure.unit for figure in figures}
+    text_of = {figure.name: figure for figure in figures}
+    names = list(benches.bench(chosen).figures)
+    periods = sorted({run.period_ns for run in runs})
+    out += [f"Every point has one run. The clock period follows the supply alone "
+            f"({listing([f'{period:g} ns' for period in periods])}), because a deck cannot "
+            "see the process."
+            + (" The cycle end is the time from the starting clock edge to the last phase edge "
+               "of the cycle that column_timing reads for this bench, taken from the run's own "
+               "waveform." if waves else ""), ""]
+    records = []
+    by_point = {(run.point.process, run.point.vdd, run.point.temp): run for run in runs}
+    flagged = {}
+    for point, finding, _ in stops:
+        flagged.setdefault(point.label, []).append(finding)
+    for point in grid():
+        run = by_point[(point.process, point.vdd, point.temp)]
+        record = {"point": point.label,
+                  "corner": corner_names.get((point.process, point.vdd, point.temp), "")}
+        for name in names:
+            unit = unit_of.get(name, "")
+            heading = f"{name} ({unit})" if unit else name
+            if name in run.figures:
+                figure = text_of.get(name)
+                record[heading] = figure.text(run.figures[name]) if figure else f"{run.figures[name]:g}"
+            else:
+                record[heading] = "none"
+        record["period (ns)"] = f"{run.period_ns:g}"
+        if waves:
+            record["cycle end (ns)"] = "none" if run.cycle_ns is None else f"{run.cycle_ns:.3f}"
+        record["state"] = "stops" if point.label in flagged else "works"
+        records.append(record)
+    out += table(pd.DataFrame(records))
+    out += [""]
+
+    out += rst.title("Worst figures", "-")
+    out += ["Every figure is given at its worst point for each supply. The verdict is taken at "
+            "the points where the specification judges the row, and the other points are for "
+            "information.", ""]
+    records = []
+    for figure in figures:
+        row = row_of(spec, figure)
+        for vdd in SUPPLIES:
+            at_supply = [(run.point, run.figures) for run in runs
+                         if run.point.vdd == vdd and figure.name in run.figures]
+            if not at_supply:
+                records.append({"figure": figure.key, "VDD (V)": f"{vdd:g}", "worst": "none",
+                                "point": "every point", "bound": bound_text(row),
+                                "verdict": "no figure"})
+                continue
+            value, place = worst_place(at_supply, figure)
+            state = verdict(spec, row, at_supply, figure)
+            lost = [run.point for run in runs if run.point.vdd == vdd and figure.name not in run.figures]
+            if lost:
+                points = "point" if len(lost) == 1 else "points"
+                state = f"no figure at {len(lost)} {points}" + (f", {state}" if state else "")
+            records.append({"figure": figure.key, "VDD (V)": f"{vdd:g}",
+                            "worst": figure.text(value), "point": place,
+                            "bound": bound_text(row), "verdict": state})
+    out += table(pd.DataFrame(records))
+    out += [""]
+
+    if waves:
+        out += rst.title("Clock period", "-")
+        out += ["A cycle that does not end within its clock period stops the column at that "
+                "period, even where the bench still prints its figures. The longest cycle at "
+                "each supply is below. The period must also cover the precharge after the "
+                "cycle end and the set-up of the input latches, which the cycle end leaves out, "
+                "so the longest cycle end is a lower bound of the period that the column needs.",
+                ""]
+        records = []
+        for vdd in SUPPLIES:
+            timed = [run for run in runs if run.point.vdd == vdd and run.cycle_ns is not None]
+            untimed = [run for run in runs if run.point.vdd == vdd and run.cycle_ns is None]
+            if not timed:
+                records.append({"VDD (V)": f"{vdd:g}", "period (ns)": "", "longest cycle (ns)": "none",
+                                "point": "", "margin (ns)": "", "no cycle end": f"{len(untimed)}"})
+                continue
+            longest = max(timed, key=lambda run: run.cycle_ns)
+            records.append({"VDD (V)": f"{vdd:g}", "period (ns)": f"{longest.period_ns:g}",
+                            "longest cycle (ns)": f"{longest.cycle_ns:.3f}",
+                            "point": longest.point.label,
+                            "margin (ns)": f"{longest.period_ns - longest.cycle_ns:.3f}",
+                            "no cycle end": f"{len(untimed)}"})
+        out += table(pd.DataFrame(records))
+        out += [""]
+        checked = [run.edge_error_ns for run in runs if run.edge_error_ns is not None]
+        edges = listing([f"``{figure}``" for figure in DECK_EDGES.get(chosen, {}).values()])
+        if checked:
+            out += [f"The edges come from the waveform that each run writes. At each of the "
+                    f"{len(checked)} points with a cycle end, the same edges measured by the "
+                    f"deck itself ({edges}) agree with them within {1000 * max(checked):.2g} ps, "
+                    f"against a tolerance of {1000 * EDGE_TOLERANCE_NS:g} ps.", ""]
+
+    out += rst.title("Where the column stops working", "-")
+    out += ["A point stops the column when its run gives no figure, when a figure lies outside "
+            "its row's bound, or when its cycle ends after its clock period.", ""]
+    if stops:
+        frame = pd.DataFrame([{"point": point.label,
+                               "corner": corner_names.get((point.process, point.vdd, point.temp), ""),
+                               "finding": finding, "deck's message": reason}
+                              for point, finding, reason in stops])
+        out += table(frame)
+        out += ["", stop_sentence(stops), ""]
+    else:
+        margins = [(run.period_ns - run.cycle_ns, run.point.label) for run in runs
+                   if run.cycle_ns is not None]
+        sentence = stop_sentence(stops) + (" Every run gave every figure of its bench, every "
+                                           "figure lies within its row's bound")
+        if margins:
+            margin, place = min(margins)
+            sentence += (f", and every cycle ended within its period, the closest by "
+                         f"{margin:.3f} ns at {place}.")
+        else:
+            sentence += "."
+        out += [sentence, ""]
+
+    out += rst.title("Not run", "-")
+    out += ["This study leaves out the following:", "",
+            "- mismatch, which the column's rows do not judge,",
+            "- the column's other testbenches, which signoff runs at the corners of the "
+            "specification,",
+            "- the column's own layout and its wiring, which is not drawn yet,",
+            "- the array.", ""]
+    return "\n".join(out).rstrip("\n") + "\n"
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m flux_octet.corners")
     parser.add_argument("study", choices=("corners", "mc"))
-    parser.add_argument("--block", choices=tuple(PORTS), default=cell.NAME)
+    parser.add_argument("--block", choices=(*PORTS, column.NAME), default=cell.NAME)
     parser.add_argument("-j", "--workers", type=int, default=0,
                         help="parallel ngspice runs (default: cores and memory)")
     parser.add_argument("--samples", type=int,
@@ -1064,16 +1610,26 @@ def main(argv=None) -> int:
                              f"{SA_SAMPLES} for the SA slice)")
     parser.add_argument("--netlist", type=Path,
                         help="extracted netlist (default: the cell's extraction; the SA slice "
-                             "runs its schematic unless given one)")
+                             "runs its schematic unless given one; for the column, the cell's)")
+    parser.add_argument("--slice-netlist", type=Path,
+                        help="the slice's extracted netlist in the column (default: its extraction)")
+    parser.add_argument("--schematic", action="store_true",
+                        help="run the column with the cell and slice schematics")
     parser.add_argument("--sizes", type=Path, help="sizes file of the SA slice's schematic")
     parser.add_argument("--report", type=Path)
     parser.add_argument("--figures", type=Path, help="folder of the SA offset histogram")
     args = parser.parse_args(argv)
     workers = args.workers if args.workers > 0 else runner.pool_size()
     slice_study = args.block == sa.NAME
-    prefix = "sa" if slice_study else "cell"
+    prefix = {sa.NAME: "sa", column.NAME: "column"}.get(args.block, "cell")
     report = args.report or REPORTS / f"{prefix}_{args.study}.rst"
     samples = args.samples if args.samples is not None else (SA_SAMPLES if slice_study else SAMPLES)
+    if args.block == column.NAME:
+        return column_main(args, workers, report)
+    if args.slice_netlist is not None or args.schematic:
+        print(f"{args.study}: --slice-netlist and --schematic apply to the column",
+              file=sys.stderr)
+        return 1
 
     try:
         spec = specmod.load()
@@ -1126,6 +1682,44 @@ def main(argv=None) -> int:
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(text)
     print(f"wrote {report}")
+    return 0
+
+
+def column_command(args, workers: int) -> str:
+    parts = ["python3 -m flux_octet.corners corners", f"--block {column.NAME}"]
+    if args.netlist is not None:
+        parts.append(f"--netlist {shown(args.netlist)}")
+    if args.slice_netlist is not None:
+        parts.append(f"--slice-netlist {shown(args.slice_netlist)}")
+    if args.schematic:
+        parts.append("--schematic")
+    parts.append(f"-j {workers}")
+    return " ".join(parts)
+
+
+def column_main(args, workers: int, report: Path) -> int:
+    try:
+        if args.study != "corners":
+            raise StudyError(f"the column has no {args.study} study; its rows take no mismatch")
+        if args.sizes is not None or args.samples is not None:
+            raise StudyError("--sizes and --samples do not apply to the column")
+        spec = specmod.load()
+        netlists = column_netlists(args.netlist, args.slice_netlist, args.schematic)
+        commit, dirty = git_state()
+        start = time.monotonic()
+        study = run_column_study(spec, netlists, workers)
+        minutes = (time.monotonic() - start) / 60
+        runs = len(study.runs) + sum(len(seconds) for seconds in study.times.values())
+        info = RunInfo(column_command(args, workers), commit, dirty, runs, workers, minutes)
+        text = column_corners_text(spec, study, netlists, info)
+    except (StudyError, runner.RunError, specmod.SpecError, KitError) as error:
+        print(f"{args.study}: {error}", file=sys.stderr)
+        return 1
+
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(text)
+    print(f"wrote {report}")
+    print(stop_sentence(column_stops(spec, study.runs)))
     return 0
 
 

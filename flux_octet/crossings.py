@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,7 +17,7 @@ import pandas as pd
 from . import BUILD, benches, corners, rst
 from . import kit as kitmod
 from . import spec as specmod
-from .blocks import cell, sa
+from .blocks import cell, column, sa
 from .layout.magic import FAILURES
 from .spice import runner
 
@@ -24,9 +25,8 @@ FOLDER = BUILD / "crossings"
 RUNS = runner.RUNS / "crossings"
 MAG = BUILD / "mag" / f"{cell.NAME}.mag"
 MAGS = {cell.NAME: MAG, sa.NAME: BUILD / "mag" / f"{sa.NAME}.mag"}
-BLOCKS = (cell.NAME, sa.NAME)
+BLOCKS = (cell.NAME, sa.NAME, column.NAME)
 REPORT = corners.REPORTS / "crossings.rst"
-COMMAND = "make crossings"
 DONE = "flux_octet extraction written"
 
 # Magic extract style variants of the kit's tech file, by the spec's res and cap value
@@ -64,16 +64,38 @@ class Case:
 
 @dataclass(frozen=True)
 class Result:
+    """One figure at one case; a run that gave no figure has no value and says why in note."""
     block: str
     bench: str
     case: Case
     figure: str
-    value: float
+    value: float | None
     row: object
+    note: str = ""
+    cycle_ns: float | None = None
+    period_ns: float | None = None
 
     @property
     def met(self) -> bool:
-        return self.row.holds(self.value)
+        return self.value is not None and self.row.holds(self.value)
+
+    @property
+    def overrun(self) -> bool:
+        return (self.cycle_ns is not None and self.period_ns is not None
+                and self.cycle_ns > self.period_ns)
+
+    @property
+    def value_text(self) -> str:
+        return "none" if self.value is None else number(self.value, self.row.unit)
+
+
+def number(value: float, unit: str) -> str:
+    """A figure in the usual precision of its unit: ns to the ps, the rest to a tenth."""
+    return f"{value:.3f}" if unit == "ns" else f"{value:.1f}"
+
+
+def difference(value: float, unit: str) -> str:
+    return f"{value:+.3f}" if unit == "ns" else f"{value:+.2f}"
 
 
 CELL_CASES = (
@@ -87,6 +109,12 @@ CELL_CASES = (
 # the slice's rows are judged at the corners alone, so its cases need only lie within their
 # ranges of supply and temperature
 SLICE_CASES = CELL_CASES
+# the column's rows are judged at every corner at its own supply, so fast devices with high R
+# and C are also run at the supply and temperature of ff_cold
+COLUMN_CASES = CELL_CASES + (
+    Case("ff_hrhc_1v95", "ff", 1.95, -40.0, "high"),
+    Case("ff_cold_1v95", "ff", 1.95, -40.0, reference=True),
+)
 
 
 # extraction at the R and C variants
@@ -212,8 +240,7 @@ def run_case(name: str, case: Case, netlist: Path, tag: str = "") -> dict:
 
 def binding_rows(spec, block: str) -> list:
     """Rows of a block judged without mismatch by a bench of the project's own."""
-    return [row for row in spec.rows if row.cell == block and not row.stretch and not row.samples
-            and row.bench in benches.BENCHES and corners.has_bound(row)]
+    return corners.binding_rows(spec, block)
 
 
 def time_benches(rows, netlist: Path, point=TIMING_POINT) -> dict:
@@ -259,6 +286,14 @@ def check_cases(spec, row, cases, exact: bool = True) -> None:
                                 f"{case.rc} R and C")
 
 
+def within(spec, row, case) -> bool:
+    try:
+        check_cases(spec, row, [case], exact=False)
+    except CrossingError:
+        return False
+    return True
+
+
 def run_block(spec, block: str, nominal: Path, extracted: dict, cases, exact: bool = True) -> tuple:
     """(results, times, bench) of one block's crossings."""
     rows = binding_rows(spec, block)
@@ -289,6 +324,48 @@ def run_slice(spec, nominal: Path, extracted: dict, cases=SLICE_CASES) -> tuple:
     return run_block(spec, sa.NAME, nominal, extracted, cases, exact=False)
 
 
+def run_column(spec, nominal: tuple, extracted: dict, cases=COLUMN_CASES, workers: int = 1) -> tuple:
+    """(results, times by round, bench) of the column's crossings.
+
+    `nominal` holds the cell's and the slice's netlists from signoff, and `extracted` maps an R
+    and C variant to the pair from Magic. The column itself is always its schematic.
+    """
+    rows = binding_rows(spec, column.NAME)
+    if not rows:
+        raise CrossingError(f"{column.NAME} has no binding row with a bench")
+    netlists = {runner.NOMINAL: corners.column_netlists(*nominal)}
+    for rc, pair in extracted.items():
+        if rc != runner.NOMINAL:
+            netlists[rc] = corners.column_netlists(*pair)
+    missing = sorted({case.rc for case in cases} - set(netlists))
+    if missing:
+        raise CrossingError(f"no extraction for {', '.join(missing)} R and C")
+    times = corners.time_column(rows, netlists[runner.NOMINAL])
+    judged = {name: sum(row.bench == name for row in rows) for name in times}
+    chosen = corners.pick_bench(times, judged)
+    judged_rows = [row for row in rows if row.bench == chosen]
+    # a row judged at fewer corners (read_access) takes only the cases within its own ranges
+    for case in cases:
+        if not any(within(spec, row, case) for row in judged_rows):
+            raise CrossingError(f"case {case.name} ({case.point.label}) is outside the ranges "
+                                f"of every row of {chosen}")
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(corners.run_column, chosen, case.point, netlists[case.rc],
+                               f"crossing_{case.name}", case.rc) for case in cases]
+        runs = [future.result() for future in futures]
+    results = []
+    for case, found in zip(cases, runs):
+        for row in judged_rows:
+            if not within(spec, row, case):
+                continue
+            value = None
+            if row.measure in found.figures:
+                value = corners.value_of(found.figures, row.measure, f"{chosen} at {case.name}")
+            results.append(Result(column.NAME, chosen, case, row.measure, value, row,
+                                  found.reason, found.cycle_ns, found.period_ns))
+    return results, times, chosen
+
+
 # report
 
 def crossings_text(results, times: dict, capacitance: dict, info) -> str:
@@ -296,8 +373,8 @@ def crossings_text(results, times: dict, capacitance: dict, info) -> str:
     if not results:
         raise CrossingError("no crossing results to report")
     judged = [result for result in results if not result.case.reference]
-    references = {(result.block, result.figure, result.case.process, result.case.temp): result
-                  for result in results if result.case.reference}
+    references = {reference_key(result): result for result in results if result.case.reference}
+    blocks = {result.block for result in results}
 
     out = [".. generated by flux_octet.crossings (make crossings, python3 -m flux_octet.crossings); "
            "do not edit by hand", ""]
@@ -307,7 +384,9 @@ def crossings_text(results, times: dict, capacitance: dict, info) -> str:
             "way round: ss at -40 C and ff at 125 C, and ff devices with high R and C against ss "
             "devices with low R and C. Each block runs once at each crossing with its shortest "
             "testbench that judges a binding row, at the supply that row is judged at. "
-            + info.sentence("the extracted blocks"), ""]
+            + info.sentence("the extracted blocks"
+                            + (" and the column schematic" if column.NAME in blocks else "")),
+            ""]
 
     out += rst.title("Cases", "-")
     cases = []
@@ -316,7 +395,7 @@ def crossings_text(results, times: dict, capacitance: dict, info) -> str:
             cases.append(result.case)
     frame = pd.DataFrame([{"case": case.name, "process": case.process, "VDD (V)": f"{case.vdd:g}",
                            "temperature (C)": f"{case.temp:g}", "R and C": case.rc_text,
-                           "extraction": extraction_text(case.rc),
+                           "extraction": extraction_text(case.rc, blocks),
                            "use": "reference" if case.reference else "crossing"}
                           for case in cases])
     out += corners.table(frame)
@@ -325,33 +404,65 @@ def crossings_text(results, times: dict, capacitance: dict, info) -> str:
 
     out += rst.title("Results", "-")
     frame = pd.DataFrame([{"block": result.block, "bench": result.bench, "case": result.case.name,
-                           "figure": result.figure, "value": f"{result.value:.1f}",
+                           "figure": result.figure, "value": result.value_text,
                            "bound": corners.bound_text(result.row),
-                           "verdict": "met" if result.met else "not met"} for result in judged])
+                           "verdict": result_verdict(result)} for result in judged])
     out += corners.table(frame)
     out += [""]
     missed = [result for result in judged if not result.met]
-    if missed:
-        for result in missed:
+    overruns = list(dict.fromkeys((result.block, result.case, result.cycle_ns, result.period_ns)
+                                  for result in judged if result.overrun))
+    for result in missed:
+        if result.value is None:
+            out += [f"{result.block} gave no {result.figure} at {result.case.name}, so it misses "
+                    f"row {result.row.name} there."
+                    + (f" The deck printed ``{result.note}``." if result.note else ""), ""]
+        else:
+            unit = f" {result.row.unit}" if result.row.unit else ""
             out += [f"{result.block} misses row {result.row.name} at {result.case.name}: "
-                    f"{result.figure} is {result.value:.1f} {result.row.unit} against "
+                    f"{result.figure} is {result.value_text}{unit} against "
                     f"{corners.bound_text(result.row)}.", ""]
-    else:
+    for block, case, cycle_ns, period_ns in overruns:
+        out += [f"The cycle of {block} at {case.name} ends {cycle_ns:.3f} ns after its clock "
+                f"edge, past the {period_ns:g} ns period, so the block stops working there at "
+                "that period.", ""]
+    if not missed and not overruns:
         out += ["Every block meets its row at every crossing.", ""]
+    cycles = [result for result in results if result.cycle_ns is not None
+              or result.period_ns is not None]
+    if cycles:
+        seen, records = set(), []
+        for result in cycles:
+            if (result.block, result.case) in seen:
+                continue
+            seen.add((result.block, result.case))
+            records.append({"block": result.block, "case": result.case.name,
+                            "period (ns)": f"{result.period_ns:g}",
+                            "cycle end (ns)": ("none" if result.cycle_ns is None
+                                               else f"{result.cycle_ns:.3f}"),
+                            "margin (ns)": ("" if result.cycle_ns is None
+                                            else f"{result.period_ns - result.cycle_ns:.3f}")})
+        out += ["The column's clock period follows the supply alone, because a deck cannot see "
+                "the process. Its cycle end runs from the starting clock edge to the last phase "
+                "edge of the timed cycle, read from the run's waveform.", ""]
+        out += corners.table(pd.DataFrame(records))
+        out += [""]
 
     out += rst.title("R and C", "-")
     rows = []
     for result in judged:
         if result.case.rc == runner.NOMINAL:
             continue
-        key = (result.block, result.figure, result.case.process, result.case.temp)
+        key = reference_key(result)
         if key not in references:
             raise CrossingError(f"no reference run for {result.case.name}")
         twin = references[key]
+        both = result.value is not None and twin.value is not None
         rows.append({"case": result.case.name, "reference": twin.case.name,
-                     "figure": result.figure, "value": f"{result.value:.1f}",
-                     "reference value": f"{twin.value:.1f}",
-                     "difference": f"{result.value - twin.value:+.2f}"})
+                     "block": result.block, "figure": result.figure,
+                     "value": result.value_text, "reference value": twin.value_text,
+                     "difference": (difference(result.value - twin.value, result.row.unit)
+                                    if both else "none")})
     if rows:
         out += corners.table(pd.DataFrame(rows))
         out += [""]
@@ -365,7 +476,12 @@ def crossings_text(results, times: dict, capacitance: dict, info) -> str:
             "R and C crossing is the figure of the process and temperature alone."
             + (" The slice's offset testbench is a transient read, so its figure does see the "
                "wiring capacitance of each extraction."
-               if any(result.block == sa.NAME for result in results) else ""), ""]
+               if sa.NAME in blocks else "")
+            + (f" The column's testbench is a transient too, and R and C reach it only through "
+               f"the extracted ``{cell.NAME}`` and ``{sa.NAME}`` in it, because the column's own "
+               "wiring (its bitlines, word lines, timer and replicas) has no extraction yet. "
+               "Its figures at the R and C crossings therefore leave out the largest wiring "
+               "of the column." if column.NAME in blocks else ""), ""]
     frame = pd.DataFrame([{"netlist": label, "wiring capacitance (fF)": f"{1e15 * value:.2f}"}
                           for label, value in capacitance.items()])
     out += corners.table(frame)
@@ -377,45 +493,96 @@ def crossings_text(results, times: dict, capacitance: dict, info) -> str:
             "extraction. A candidate judges a binding row of the block without mismatch. The "
             "half-select row is judged over mismatch seeds at 1.95 V and 125 C alone, and the "
             "SA offset sigma over mismatch seeds at tt, so neither is a candidate.", ""]
+    if column.NAME in blocks:
+        often = {1: "once", 2: "twice"}.get(corners.TIMING_ROUNDS, f"{corners.TIMING_ROUNDS} times")
+        out += [f"The column's candidates ran {often} each in turn, and "
+                "the least time counts. A bench within "
+                f"{100 * corners.TIMING_SPREAD:.0f} % of the fastest counts as equally short, "
+                "because repeated runs of one column deck on the shared machine spread by about "
+                "that much, and of those the one that judges more rows is taken. This is the "
+                "rule of the column's corner study.", ""]
     chosen = {result.bench for result in judged}
-    frame = pd.DataFrame([{"bench": name, "run time (s)": f"{seconds:.2f}",
+    frame = pd.DataFrame([{"bench": name, "run time (s)": f"{corners.least_time(seconds):.2f}",
+                           "runs": len(seconds) if isinstance(seconds, (list, tuple)) else 1,
                            "chosen": "yes" if name in chosen else "no"}
                           for name, seconds in times.items()])
     out += corners.table(frame)
-    out += ["", "The column joins this page with its own rows once its testbenches exist.", ""]
-    return "\n".join(out)
+    out += [""]
+    return "\n".join(out).rstrip("\n") + "\n"
 
 
-def extraction_text(rc: str) -> str:
+def reference_key(result: Result) -> tuple:
+    case = result.case
+    return result.block, result.figure, case.process, case.vdd, case.temp
+
+
+def result_verdict(result: Result) -> str:
+    if result.value is None:
+        return "no figure"
+    if not result.met:
+        return "not met"
+    return "met, cycle past its period" if result.overrun else "met"
+
+
+def extraction_text(rc: str, blocks=(cell.NAME,)) -> str:
     if rc == runner.NOMINAL:
-        return f"``{corners.EXTRACT_COMMAND}``"
+        if set(blocks) <= {cell.NAME}:
+            return f"``{corners.EXTRACT_COMMAND}``"
+        return f"``{corners.COLUMN_EXTRACT_COMMAND}``"
     return f"Magic, ngspice({VARIANTS[rc]})"
 
 
-def run_blocks(spec, blocks, netlists: dict, mags: dict) -> tuple:
-    """(results, times, capacitance) of the crossings of every block in `blocks`."""
+def run_blocks(spec, blocks, netlists: dict, mags: dict, workers: int = 1) -> tuple:
+    """(results, times, capacitance) of the crossings of every block in `blocks`; the column
+    runs on the extractions of the cell and the slice."""
     results, times, capacitance = [], {}, {}
     runners = {cell.NAME: run_cell, sa.NAME: run_slice}
+    layouts = {}
+
+    def extractions(block: str) -> tuple:
+        if block not in layouts:
+            try:
+                nominal = corners.check_netlist(netlists[block], block)
+            except corners.StudyError as error:
+                raise CrossingError(str(error)) from None
+            folder = FOLDER if block == cell.NAME else FOLDER / block
+            extracted = {rc: extract(rc, mags[block], folder, block=block) for rc in VARIANTS}
+            capacitance[f"{block}, signoff extract"] = wiring_capacitance(nominal)
+            capacitance.update({f"{block}, Magic, ngspice({VARIANTS[rc]})": wiring_capacitance(path)
+                                for rc, path in extracted.items()})
+            layouts[block] = nominal, extracted
+        return layouts[block]
+
     for block in blocks:
-        try:
-            nominal = corners.check_netlist(netlists[block], block)
-        except corners.StudyError as error:
-            raise CrossingError(str(error)) from None
-        folder = FOLDER if block == cell.NAME else FOLDER / block
-        extracted = {rc: extract(rc, mags[block], folder, block=block) for rc in VARIANTS}
-        capacitance[f"{block}, signoff extract"] = wiring_capacitance(nominal)
-        capacitance.update({f"{block}, Magic, ngspice({VARIANTS[rc]})": wiring_capacitance(path)
-                            for rc, path in extracted.items()})
-        found, timed, _ = runners[block](spec, nominal, extracted)
+        if block == column.NAME:
+            cell_nominal, cell_extracted = extractions(cell.NAME)
+            slice_nominal, slice_extracted = extractions(sa.NAME)
+            pairs = {rc: (cell_extracted[rc], slice_extracted[rc]) for rc in VARIANTS}
+            found, timed, _ = run_column(spec, (cell_nominal, slice_nominal), pairs,
+                                         workers=workers)
+        else:
+            nominal, extracted = extractions(block)
+            found, timed, _ = runners[block](spec, nominal, extracted)
         results += found
         times.update(timed)
     return results, times, capacitance
 
 
+def command(blocks, workers: int) -> str:
+    """The module's command line for the page; make crossings runs it for every block."""
+    parts = ["python3 -m flux_octet.crossings"]
+    if list(blocks) != list(BLOCKS):
+        parts.append("--blocks " + " ".join(blocks))
+    return " ".join([*parts, f"-j {workers}"])
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m flux_octet.crossings")
     parser.add_argument("--blocks", nargs="+", choices=BLOCKS, default=list(BLOCKS),
-                        help="blocks to run; the slice needs its layout and extraction")
+                        help="blocks to run; the slice needs its layout and extraction, and the "
+                             "column those of the cell and the slice")
+    parser.add_argument("-j", "--workers", type=int, default=1,
+                        help="parallel ngspice runs of the column's cases")
     parser.add_argument("--netlist", type=Path, default=corners.EXTRACTED)
     parser.add_argument("--mag", type=Path, default=MAG)
     parser.add_argument("--slice-netlist", type=Path, default=corners.extracted(sa.NAME))
@@ -425,16 +592,21 @@ def main(argv=None) -> int:
     netlists = {cell.NAME: args.netlist, sa.NAME: args.slice_netlist}
     mags = {cell.NAME: args.mag, sa.NAME: args.slice_mag}
 
+    workers = max(1, args.workers)
     try:
         spec = specmod.load()
         for block in args.blocks:
-            corners.check_netlist(netlists[block], block)
+            for needed in ((cell.NAME, sa.NAME) if block == column.NAME else (block,)):
+                corners.check_netlist(netlists[needed], needed)
         commit, dirty = corners.git_state()
         start = time.monotonic()
-        results, times, capacitance = run_blocks(spec, args.blocks, netlists, mags)
+        results, times, capacitance = run_blocks(spec, args.blocks, netlists, mags, workers)
         minutes = (time.monotonic() - start) / 60
-        runs = len(times) + len({(result.block, result.case) for result in results})
-        info = corners.RunInfo(COMMAND, commit, dirty, runs, 1, minutes)
+        runs = (sum(len(seconds) if isinstance(seconds, (list, tuple)) else 1
+                    for seconds in times.values())
+                + len({(result.block, result.case) for result in results}))
+        info = corners.RunInfo(command(args.blocks, workers), commit, dirty, runs, workers,
+                               minutes)
         text = crossings_text(results, times, capacitance, info)
     except (CrossingError, corners.StudyError, runner.RunError, specmod.SpecError,
             kitmod.KitError) as error:

@@ -1,8 +1,7 @@
-import tomllib
 from pathlib import Path
 
 from . import BUILD
-from .blocks import cell, sa
+from .blocks import cell, column, sa
 from .blocks import sizes as sizesmod
 from .spice.env import render
 
@@ -26,25 +25,21 @@ def sa_netlist(sizes=None, table=None) -> str:
                   ports=sa.PORTS, devices=devices, sizes=sizes, finger_suffix=finger_suffix)
 
 
-def has_table(block: str, path: Path = sizesmod.SIZES) -> bool:
-    path = Path(path)
-    if not path.is_file():
-        raise sizesmod.SizeError(f"sizes file {path} not found")
-    try:
-        return block in tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise sizesmod.SizeError(f"{path}: {error}") from error
+def column_netlist(sizes=None) -> str:
+    sizes = sizes or column.sizes()
+    return render("z8t_column16.spice.j2", blocks=list(column.BLOCKS), top=column.TOP, sizes=sizes,
+                  finger_suffix=finger_suffix)
 
 
 def write_all(folder: Path = NETLISTS, sizes_path: Path = sizesmod.SIZES) -> list:
-    """Write every block netlist whose sizes the design holds; the slice waits for its table."""
     folder = Path(folder)
+    texts = ((cell.NAME, cell_netlist(cell.sizes(sizes_path))),
+             (sa.NAME, sa_netlist(sa.sizes(sizes_path))),
+             (column.NAME, column_netlist(column.sizes(sizes_path))))
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{cell.NAME}.spice"
-    path.write_text(cell_netlist(cell.sizes(sizes_path)))
-    paths = [path]
-    if has_table(sa.NAME, sizes_path):
-        path = folder / f"{sa.NAME}.spice"
-        path.write_text(sa_netlist(sa.sizes(sizes_path)))
+    paths = []
+    for name, text in texts:
+        path = folder / f"{name}.spice"
+        path.write_text(text)
         paths.append(path)
     return paths

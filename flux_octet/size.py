@@ -88,6 +88,10 @@ EARLIER_TRIPS = (
     (1.26, 1.26, 0.42, "fs", 125.0, 305.0),
     (1.26, 1.26, 0.84, "fs", 125.0, 283.0),
 )
+# wall times of the model-loading change (Bit-cell sizing, section Model loading)
+RUNNER_TIMING = {"before_commit": "88715fd", "after_commit": "55c1270",
+                 "runs": (("make corners", 122.63, 26.35), ("make size", 400.56, 208.82))}
+
 # (PG W, PD W, flips of 40 seeds) with WWL and both WBLs at VDD, 1.95 V, 125 C
 EARLIER_FLIPS = ((1.26, 0.42, "20 at ff and at sf"), (1.0, 0.42, "11"), (0.84, 0.42, "4"),
                  (1.26, 0.84, "none of 100"))
@@ -1040,20 +1044,45 @@ def sizes_text(sizes: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
-def merged_text(sizes: dict, old: str = "") -> str:
-    """The sizes file with the cell's table written anew and every other table kept as it was,
-    because the slice's sizes share the file."""
-    kept, table = [], None
-    for line in old.splitlines():
-        stripped = line.strip()
-        if stripped.startswith("[") and stripped.endswith("]"):
-            table = stripped[1:-1].strip()
-        if table is not None and table != cellblock.NAME:
-            kept.append(line)
-    while kept and not kept[-1].strip():
-        kept.pop()
-    text = sizes_text(sizes)
-    return text + "\n" + "\n".join(kept) + "\n" if kept else text
+# the column's gates (timer, row drivers, input latches), chosen by hand in the 16-row column
+# description; the RWL pull-down sinks a whole row's read current
+COLUMN_SIZES = {
+    "n": Size(0.42, 0.15), "p": Size(0.84, 0.15),
+    "stack_n": Size(0.84, 0.15), "stack_p": Size(1.26, 0.15),
+    "buf_n": Size(0.84, 0.15, 2), "buf_p": Size(1.68, 0.15, 2),
+    "pass_n": Size(0.84, 0.15), "pass_p": Size(0.84, 0.15),
+    "keep_n": Size(0.42, 0.15), "keep_p": Size(0.42, 0.15),
+    "reset_n": Size(0.84, 0.15),
+    "trip_n": Size(0.84, 0.15), "trip_p": Size(0.84, 0.15),
+    "rwl_n": Size(6.0, 0.15, 4), "rwl_p": Size(2.0, 0.15, 2),
+    "rwl_mid_n": Size(1.0, 0.15, 2), "rwl_mid_p": Size(2.0, 0.15, 2),
+    "wwl_n": Size(0.84, 0.15, 2), "wwl_p": Size(1.68, 0.15, 2),
+    "delay_n": Size(0.42, 0.5), "delay_p": Size(0.84, 0.5),
+    "out_n": Size(0.84, 0.15), "out_p": Size(1.68, 0.15),
+    "cap_n": Size(1.68, 0.15, 2), "cap_p": Size(1.68, 0.15, 4),
+}
+
+
+def table_text(name: str, roles, sizes: dict) -> list:
+    lines = [f"[{name}]"]
+    for role in roles:
+        size = sizes[role]
+        lines.append(f"{role} = {{ w = {size.w:g}, l = {size.l:g}, nf = {size.nf} }}")
+    return lines
+
+
+def periphery_text() -> str:
+    """The slice's table from its Pelgrom sizing and the column's from its chosen gates."""
+    from .blocks import column as columnblock, sa as sablock
+    from .hand import sa as handsa
+    lines = table_text(sablock.NAME, sablock.ROLES, handsa.size())
+    lines += [""] + table_text(columnblock.NAME, columnblock.ROLES, COLUMN_SIZES)
+    return "\n".join(lines) + "\n"
+
+
+def full_text(sizes: dict) -> str:
+    """The whole sizes file: the cell's refined table, then the slice's and the column's."""
+    return sizes_text(sizes) + "\n" + periphery_text()
 
 
 @dataclass(frozen=True)
@@ -1363,6 +1392,20 @@ def report_text(start: Start, refinement: Refinement, check: Check, model: HandM
     out += rst.table(["process", "VDD (V)", "temperature (C)", "trip (mV)", "read SNM (mV)"], rows)
     out += [""]
 
+    # runner
+    out += ["Model loading", "-------------", ""]
+    out += ["The project's runner writes the kit's model section into each deck as its own "
+            "``.param`` and ``.include`` lines instead of a ``.lib`` line, which ngspice answers by "
+            "reading the whole library. Both commands below were timed on one 8-core machine in "
+            "one sitting, with an empty device cache, the sizing engine and limits of commit "
+            f"{RUNNER_TIMING['before_commit']}, and the runner of that commit (before) and of "
+            f"commit {RUNNER_TIMING['after_commit']} (after). Both gave the same sizes and the same "
+            "reports.", ""]
+    rows = [[command, f"{before:.1f}", f"{after:.1f}", f"{before / after:.2f}"]
+            for command, before, after in RUNNER_TIMING["runs"]]
+    out += rst.table(["command", "before (s)", "after (s)", "ratio"], rows)
+    out += [""]
+
     # earlier
     out += ["Earlier measurements", "--------------------", ""]
     out += ["The schematic runs made before design (flux-octet architecture, section Budgets, "
@@ -1443,7 +1486,13 @@ def main(argv=None) -> int:
     parser.add_argument("--report", type=Path, default=REPORT)
     parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--evaluations", type=int, default=MAX_EVALUATIONS)
+    parser.add_argument("--periphery", action="store_true",
+                        help="write the slice's and the column's tables anew and keep the cell's")
     args = parser.parse_args(argv)
+    if args.periphery:
+        args.sizes.write_text(full_text(cellblock.sizes(args.sizes)))
+        print(f"wrote {args.sizes}")
+        return 0
     jobs = max(1, min(args.jobs, JOBS))
     if args.evaluations < 1:
         raise SizingError("the refinement needs at least one evaluation")
@@ -1488,8 +1537,7 @@ def main(argv=None) -> int:
     misses = hand_misses(check)
 
     record = Record(commit, dirty, sweeps, start_seconds, time.monotonic() - began)
-    old = args.sizes.read_text() if args.sizes.is_file() else ""
-    args.sizes.write_text(merged_text(sizes, old))
+    args.sizes.write_text(full_text(sizes))
     args.report.parent.mkdir(parents=True, exist_ok=True)
     args.report.write_text(report_text(start, refinement, check, final, sets[point_key(tt)],
                                        record, area))

@@ -1,3 +1,4 @@
+import re
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -23,6 +24,7 @@ def in_parallel(*calls):
 
 @pytest.mark.parametrize("name", ALL)
 def test_deck_form(name):
+    chosen = benches.bench(name)
     text = benches.render(name)
     lines = [line.strip() for line in text.splitlines()]
     assert lines[0].startswith("* ")
@@ -31,8 +33,10 @@ def test_deck_form(name):
     assert "_mm" not in text
     assert "{vdd}" in text and ".param vdd=1.8" in lines
     assert [line for line in lines if line.lower().startswith(".include")] == [
-        ".include ../netlists/z8t_cell.spice"]
-    assert any(line.startswith("xdut ") and line.endswith(" z8t_cell") for line in lines)
+        f".include ../netlists/{block}.spice" for block in chosen.blocks]
+    defined = set(re.findall(r"^\.subckt (\S+)", benches.NETLISTS[chosen.block](), re.MULTILINE))
+    used = [line.split()[-1] for line in lines if line.startswith("xdut")]
+    assert used and set(used) <= defined
     assert [line for line in lines if line][-1] == ".end"
 
 
@@ -48,10 +52,12 @@ def test_corner_header_swaps_section(name):
 def test_write_decks(tmp_path):
     paths = benches.write_decks(tmp_path / "benches")
     assert [path.name for path in paths] == [f"{name}.sp" for name in benches.BENCHES]
-    included = tmp_path / "netlists" / "z8t_cell.spice"
-    assert included.read_text() == netlist.cell_netlist()
+    for block, writer in benches.NETLISTS.items():
+        assert (tmp_path / "netlists" / f"{block}.spice").read_text() == writer()
     for path in paths:
-        assert ".include ../netlists/z8t_cell.spice" in path.read_text()
+        chosen = benches.bench(path.stem)
+        for block in chosen.blocks:
+            assert f".include ../netlists/{block}.spice" in path.read_text()
 
 
 def test_unknown_bench_and_setting_fail():
@@ -144,8 +150,9 @@ def test_signoff_benches_match_the_project_benches():
     import tomllib
     from flux_octet import ROOT
     config = tomllib.loads((ROOT / "signoff" / "z8t.toml").read_text())
-    entries = {entry["name"]: entry for entry in config["bench"] if entry.get("cell") == "z8t_cell"}
+    entries = {entry["name"]: entry for entry in config["bench"]}
     assert set(entries) == set(benches.BENCHES)
     for name, chosen in benches.BENCHES.items():
         assert entries[name]["deck"] == f"build/benches/{name}.sp"
+        assert entries[name]["cell"] == chosen.block
         assert entries[name].get("post", "") == chosen.post_command

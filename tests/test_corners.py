@@ -660,3 +660,356 @@ def test_sa_corners_page_without_a_bench_fails(limits):
     results["sa_output"] = []
     with pytest.raises(StudyError, match="sa_output"):
         corners.sa_corners_text(limits, results, INFO, "x")
+
+
+# the column
+
+WRITE_PERIOD_NS = 12.0
+COLUMN_TIMES = {"column_read": [110.0, 105.0], "column_write": [31.0, 29.0],
+                "column_powerup": [30.0, 28.7]}
+ROWS_JUDGED = {"column_read": 2, "column_write": 2, "column_powerup": 1}
+
+
+def column_run(point, figures=None, cycle=6.0, reason=""):
+    figures = {"wb_slack_ns": 0.5, "wwl_close_ns": 1.5} if figures is None else figures
+    period = WRITE_PERIOD_NS if point.vdd < 1.5 else 5.0
+    return corners.ColumnRun("column_write", point, figures, period,
+                             None if cycle is None else cycle * period / WRITE_PERIOD_NS,
+                             reason, 30.0, None if cycle is None else 1e-4)
+
+
+def column_study(changes=None):
+    """Write-bench runs over the grid; changes maps (process, vdd, temp) to a run's arguments."""
+    runs = []
+    for point in corners.grid():
+        change = (changes or {}).get((point.process, point.vdd, point.temp), {})
+        runs.append(column_run(point, **change))
+    return corners.ColumnStudy("column_write", dict(COLUMN_TIMES), runs)
+
+
+def column_netlists():
+    paths = tuple(corners.ROOT / "build" / "runs" / "benches" / "netlists" / digest / name
+                  for digest, name in (("0123456789", "z8t_cell.spice"),
+                                       ("1234567890", "drwb_sa.spice"),
+                                       ("2345678901", "z8t_column16.spice")))
+    return corners.ColumnNetlists(paths, ("extraction, build/extracted/z8t_cell.spice",
+                                          "extraction, build/extracted/drwb_sa.spice",
+                                          "schematic, sizes of design/sizes.toml"), True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_column_pick_of_the_faster_in_both_orders(order):
+    times = dict(list({"column_write": [40.0, 31.0], "column_powerup": [28.1, 30.0]}.items())[::order])
+    # 31.0 s is 10.3 % above 28.1 s, just past the spread
+    assert corners.pick_bench(times, ROWS_JUDGED) == "column_powerup"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_column_pick_within_the_spread_takes_more_rows(order):
+    times = dict(list({"column_write": [30.9], "column_powerup": [28.1]}.items())[::order])
+    # 30.9 s is 9.96 % above 28.1 s
+    assert corners.pick_bench(times, ROWS_JUDGED) == "column_write"
+    assert corners.pick_bench(dict(list(COLUMN_TIMES.items())[::order]), ROWS_JUDGED) == "column_write"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_column_pick_of_equal_rows_keeps_the_faster(order):
+    times = dict(list({"column_read": [29.5], "column_write": [29.0]}.items())[::order])
+    assert corners.pick_bench(times, ROWS_JUDGED) == "column_write"
+
+
+@pytest.mark.parametrize("times", [{}, {"column_write": []}, {"column_write": [0.0]},
+                                   {"column_write": [float("nan")]}, {"column_write": ["29"]},
+                                   {"column_write": [True]}])
+def test_column_pick_of_nothing_or_garbled_fails(times):
+    with pytest.raises(StudyError, match="no bench|not all positive"):
+        corners.pick_bench(times, ROWS_JUDGED)
+
+
+def test_column_rows_and_figures(limits):
+    rows = corners.binding_rows(limits, "z8t_column16")
+    assert {row.name: row.bench for row in rows} == {
+        "read_access": "column_read", "sense_margin": "column_read",
+        "writeback_slack": "column_write", "writeback_close": "column_write",
+        "powerup_recovery": "column_powerup"}
+    for figure in corners.COLUMN_FIGURES:
+        assert corners.row_of(limits, figure).name == figure.row
+        assert figure.name in benches.bench(figure.bench).figures
+    with pytest.raises(StudyError, match="judges no binding row"):
+        corners.column_rows(limits, "write_trip")
+
+
+def test_deck_edges_name_edges_of_the_timing_tables():
+    from flux_octet import column_timing
+    for name, edges in corners.DECK_EDGES.items():
+        labels = [label for label, *_ in column_timing.RUNS[name][0]]
+        assert set(edges) <= set(labels)
+        assert all(figure.startswith("t_") for figure in edges.values())
+
+
+@pytest.mark.parametrize("slack, stops", [(-0.001, True), (0.0, False)])
+def test_column_stops_just_past_a_bound(limits, slack, stops):
+    run = column_run(B, {"wb_slack_ns": slack, "wwl_close_ns": 1.5})
+    found = corners.column_stops(limits, [column_run(A), run])
+    assert bool(found) is stops
+    if stops:
+        assert found == [(B, "wb_slack_ns is -0.001 ns against at least 0 ns (writeback_slack)", "")]
+
+
+@pytest.mark.parametrize("cycle, stops", [(12.001, True), (12.0, False)])
+def test_column_stops_just_past_the_period(limits, cycle, stops):
+    found = corners.column_stops(limits, [column_run(B, cycle=cycle)])
+    assert bool(found) is stops
+    if stops:
+        assert "past the 12 ns period" in found[0][1] and "12.001" in found[0][1]
+
+
+def test_column_stops_at_a_missing_figure(limits):
+    run = column_run(B, {"wwl_close_ns": 1.5}, cycle=None, reason="write-back not timed: (0, 1)")
+    assert run.missing == ["wb_slack_ns"]
+    assert corners.column_stops(limits, [run]) == [(B, "no wb_slack_ns", "write-back not timed: (0, 1)")]
+
+
+def test_column_stops_on_a_garbled_figure_fail(limits):
+    with pytest.raises(StudyError, match="wb_slack_ns"):
+        corners.column_stops(limits, [column_run(B, {"wb_slack_ns": float("inf"), "wwl_close_ns": 1.0})])
+
+
+def test_deck_reason():
+    log = "cell_errors = 0\nNote: gmin stepping\nwrite-back not timed: half-selected cycles timed (0, 1)\n"
+    assert corners.deck_reason(log) == "write-back not timed: half-selected cycles timed (0, 1)"
+    assert corners.deck_reason("access not measured: DOUT settled (0)") .startswith("access not")
+    assert corners.deck_reason("nothing to say\n") == ""
+
+
+def test_column_page_where_the_column_works(limits):
+    text = corners.column_corners_text(limits, column_study(), column_netlists(), INFO)
+    lines = text.splitlines()
+    assert lines[0].startswith(".. generated by flux_octet.corners") and "--block z8t_column16" in lines[0]
+    assert "The column works at every point of the grid." in text
+    assert "closest by 2.500 ns" in text
+    assert "stops" not in [line.split()[-1] for line in lines if line.startswith("ss/")]
+    choice = [line for line in lines if line.startswith("column_write") and line.rstrip().endswith("yes")]
+    assert len(choice) == 1 and "29.0" in choice[0]
+    assert "column_powerup took 28.7 s, which is within the spread" in text
+    corner = [line for line in lines if line.startswith("ss/1.2V/125C") and "ss_hot" in line]
+    assert len(corner) == 1 and "0.500" in corner[0] and corner[0].rstrip().endswith("works")
+    assert "signoff extract signoff/z8t.toml z8t_cell drwb_sa" in text
+
+
+def test_column_page_names_the_stops(limits):
+    changes = {("ss", 1.2, -40.0): {"figures": {"wwl_close_ns": 1.5}, "cycle": None,
+                                    "reason": "write-back not timed"},
+               ("ff", 1.95, -40.0): {"figures": {"wb_slack_ns": -0.002, "wwl_close_ns": 0.4}},
+               ("fs", 1.2, 27.0): {"cycle": 12.5}}
+    text = corners.column_corners_text(limits, column_study(changes), column_netlists(), INFO)
+    lines = text.splitlines()
+    assert ("The column stops working at 3 of the 45 points: ss/1.2V/-40C, ff/1.95V/-40C and "
+            "fs/1.2V/27C.") in text
+    missing = [line for line in lines if line.startswith("ss/1.2V/-40C") and "none" in line]
+    assert len(missing) == 1 and missing[0].rstrip().endswith("stops")
+    assert any("no wb_slack_ns" in line and "write-back not timed" in line for line in lines)
+    slack = [line for line in lines if line.split()[:2] == ["column_write.wb_slack_ns", "1.95"]][0]
+    assert "-0.002" in slack and "ff/1.95V/-40C" in slack and "not met" in slack
+    worst = [line for line in lines if line.split()[:2] == ["column_write.wb_slack_ns", "1.2"]][0]
+    assert "no figure at 1 point," in worst
+    assert any("past the 12 ns period" in line for line in lines)
+
+
+def test_column_page_of_an_incomplete_grid_fails(limits):
+    study = column_study()
+    study.runs.pop()
+    with pytest.raises(StudyError, match="do not cover"):
+        corners.column_corners_text(limits, study, column_netlists(), INFO)
+    study = column_study()
+    study.runs.append(study.runs[0])
+    with pytest.raises(StudyError, match="do not cover"):
+        corners.column_corners_text(limits, study, column_netlists(), INFO)
+
+
+def test_column_page_of_an_untimed_bench_fails(limits):
+    study = column_study()
+    del study.times["column_write"]
+    with pytest.raises(StudyError, match="was not timed"):
+        corners.column_corners_text(limits, study, column_netlists(), INFO)
+
+
+# the cycle of a column run, from a waveform like the one column_write writes
+
+# edges of the write with SEL low after its clock edge (ns): (column, rising, time)
+WRITE_WAVES = ((2, True, 0.7), (3, False, 1.4), (4, True, 1.8), (5, True, 2.0), (6, False, 2.5),
+               (7, True, 3.0), (8, True, 3.2), (7, False, 4.2), (2, False, 5.7), (3, True, 6.0))
+WAVE_START = 14.5e-9
+RAMP = 20e-12
+
+
+def write_waves(path, vdd=1.2, leave_out=()):
+    import numpy as np
+    time = np.arange(0.0, 40e-9, 5e-12)
+    data = [time]
+    clock = np.interp(time % 12e-9, [0, 2.49e-9, 2.51e-9, 8.49e-9, 8.51e-9, 12e-9],
+                      [0, 0, vdd, vdd, 0, 0])
+    data.append(clock)
+    for column in range(2, 9):
+        edges = sorted((at, rising) for index, (number, rising, at) in enumerate(WRITE_WAVES)
+                       if number == column and index not in leave_out)
+        # a signal whose first edge falls starts high
+        first = min((at, rising) for number, rising, at in WRITE_WAVES if number == column)
+        start = 0.0 if first[1] else vdd
+        knots, levels, level = [0.0], [start], start
+        for at, rising in edges:
+            moment = WAVE_START + at * 1e-9
+            knots += [moment - RAMP / 2, moment + RAMP / 2]
+            level_after = vdd if rising else 0.0
+            levels += [level, level_after]
+            level = level_after
+        data.append(np.interp(time, knots + [time[-1]], levels + [level]))
+    np.savetxt(path, np.column_stack(data))
+    return path
+
+
+def deck_times(shift=0.0):
+    # the 10 % crossings of a falling ramp lie 0.4 of the ramp after its middle
+    return {"t_wb_zero": WAVE_START + 2.5e-9 + 0.4 * RAMP, "t_open_zero": WAVE_START + 3.0e-9,
+            "t_shut_zero": WAVE_START + 4.2e-9 + 0.4 * RAMP + shift,
+            "t_pre_zero": WAVE_START + 5.7e-9}
+
+
+def test_cycle_end_of_a_write(tmp_path):
+    path = write_waves(tmp_path / "edges.txt")
+    end, error = corners.cycle_end("column_write", path, deck_times(), 1.2, 12e-9)
+    assert end == pytest.approx(6.0, abs=1e-4)
+    assert error < 1e-4
+
+
+@pytest.mark.parametrize("shift, fails", [(2.1e-12, True), (-2.1e-12, True), (1.9e-12, False)])
+def test_cycle_end_against_the_deck_just_past_the_tolerance(tmp_path, shift, fails):
+    path = write_waves(tmp_path / "edges.txt")
+    if fails:
+        with pytest.raises(StudyError, match="t_shut_zero"):
+            corners.cycle_end("column_write", path, deck_times(shift), 1.2, 12e-9)
+    else:
+        corners.cycle_end("column_write", path, deck_times(shift), 1.2, 12e-9)
+
+
+def test_cycle_end_without_an_edge(tmp_path):
+    path = write_waves(tmp_path / "edges.txt", leave_out=(9,))
+    assert corners.cycle_end("column_write", path, {}, 1.2, 12e-9, complete=False) == (None, None)
+    with pytest.raises(StudyError, match="the deck timed its cycle, but no rise"):
+        corners.cycle_end("column_write", path, deck_times(), 1.2, 12e-9)
+
+
+@pytest.mark.parametrize("text, message", [(None, "was not written"), ("0 1 2\n1e-9 1 x\n", "edges.txt"),
+                                           ("0 1 2\n1e-9 1 1\n", "fewer than its edges need")])
+def test_cycle_end_of_a_missing_or_garbled_waveform_fails(tmp_path, text, message):
+    path = tmp_path / "edges.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(StudyError, match=message):
+        corners.cycle_end("column_write", path, {}, 1.2, 12e-9)
+
+
+def test_column_netlists_need_the_extractions(tmp_path):
+    with pytest.raises(StudyError, match="signoff extract signoff/z8t.toml z8t_cell"):
+        corners.column_netlists(tmp_path / "z8t_cell.spice", tmp_path / "drwb_sa.spice")
+    with pytest.raises(StudyError, match="not both"):
+        corners.column_netlists(tmp_path / "z8t_cell.spice", schematic=True)
+
+
+def test_column_netlists_of_the_schematics():
+    found = corners.column_netlists(schematic=True)
+    assert [path.name for path in found.paths] == ["z8t_cell.spice", "drwb_sa.spice",
+                                                   "z8t_column16.spice"]
+    assert not found.extracted and "schematics" in found.label
+    assert found.digest == corners.column_netlists(schematic=True).digest
+
+
+def test_column_main_without_a_slice_extraction_fails(tmp_path, capsys):
+    report = tmp_path / "column_corners.rst"
+    cell_netlist = tmp_path / "z8t_cell.spice"
+    cell_netlist.write_text(netlist.cell_netlist(SIZES))
+    assert corners.main(["corners", "--block", "z8t_column16", "--netlist", str(cell_netlist),
+                         "--slice-netlist", str(tmp_path / "none.spice"),
+                         "--report", str(report)]) == 1
+    assert "signoff extract signoff/z8t.toml drwb_sa" in capsys.readouterr().err
+    assert not report.exists()
+
+
+def test_column_has_no_monte_carlo(tmp_path, capsys):
+    report = tmp_path / "column_mc.rst"
+    assert corners.main(["mc", "--block", "z8t_column16", "--report", str(report)]) == 1
+    assert "no mc study" in capsys.readouterr().err
+    assert not report.exists()
+
+
+@pytest.mark.ngspice
+def test_column_write_on_the_schematics():
+    found = corners.run_column("column_write", Point("tt", "tt", 1.8, 27.0),
+                               corners.column_netlists(schematic=True), "pytest")
+    assert found.missing == [] and found.reason == ""
+    assert found.figures["wb_slack_ns"] > 0 and found.figures["wwl_close_ns"] > 0
+    assert found.period_ns == pytest.approx(5.0)
+    # the write with SEL low ends at 2.3 ns at tt, 1.8 V (Column description, section Timing)
+    assert 1.5 < found.cycle_ns < 3.5
+    assert found.edge_error_ns < corners.EDGE_TOLERANCE_NS
+
+
+def test_netlist_ports_on_a_continuation_line(tmp_path):
+    path = tmp_path / "drwb_sa.spice"
+    first, rest = " ".join(sa.PORTS[:15]), " ".join(sa.PORTS[15:])
+    path.write_text(f"* magic\n\n.subckt drwb_sa {first}\n+ {rest}\nX0 a b c d n\n.ends\n")
+    assert corners.check_netlist(path, "drwb_sa") == path
+    path.write_text(f".subckt drwb_sa {first}\n+ {rest} EXTRA\n.ends\n")
+    with pytest.raises(StudyError, match="is not drwb_sa"):
+        corners.check_netlist(path, "drwb_sa")
+
+
+FAILED_MEASURE = (" meas tran t_dout_zero when towards=0 rise=1 td=2.888440e-08 failed!\n"
+                  "Error: measure  t_dout_zero  when(WHEN) : out of interval\n")
+
+
+@pytest.mark.parametrize("log, alone", [
+    (FAILED_MEASURE, True),
+    (FAILED_MEASURE + 'Error: RHS "(time gt t_dout_zero) and (time le t_next)" invalid\n', True),
+    (FAILED_MEASURE + 'Error: RHS "(time gt t_other) and (time le t_next)" invalid\n', False),
+    (FAILED_MEASURE + "Error: measure  t_sae_one  when(WHEN) : out of interval\n", False),
+    (FAILED_MEASURE + "Error: no such vector v(xdut1.xsa.in)\n", False),
+    ("Error: measure  t_dout_zero  when(WHEN) : out of interval\n", False),
+    ("access_ns = 1.2\n", False)])
+def test_only_failed_measurements_keep_a_run(log, alone):
+    assert corners.measures_failed_alone(log) is alone
+
+
+def test_a_run_with_a_failed_measurement_keeps_its_figures(tmp_path, monkeypatch):
+    def run_deck(deck, folder, owed=(), includes=()):
+        folder.mkdir(parents=True)
+        (folder / "run.out").write_text(FAILED_MEASURE + "dv_sae_mv = -1158.59\n")
+        raise runner.RunError(f"{folder}/deck.sp: ngspice reported: meas tran t_dout_zero failed!")
+    monkeypatch.setattr(runner, "run_deck", run_deck)
+    log, figures = corners.deck_output("deck", tmp_path / "run", ())
+    assert figures == {"dv_sae_mv": -1158.59} and "failed!" in log
+
+
+@pytest.mark.parametrize("log, message", [
+    (FAILED_MEASURE + "Error: no such vector v(sae)\n", "ngspice reported"),
+    (None, "ngspice reported"),
+    (FAILED_MEASURE + "dv_sae_mv = x1\n", "not understood")])
+def test_a_run_with_another_error_fails(tmp_path, monkeypatch, log, message):
+    def run_deck(deck, folder, owed=(), includes=()):
+        folder.mkdir(parents=True)
+        if log is not None:
+            (folder / "run.out").write_text(log)
+        raise runner.RunError(f"{folder}/deck.sp: ngspice reported: something")
+    monkeypatch.setattr(runner, "run_deck", run_deck)
+    with pytest.raises(runner.RunError, match=message):
+        corners.deck_output("deck", tmp_path / "run", ())
+
+
+def test_a_run_that_ngspice_ended_fails(tmp_path, monkeypatch):
+    def run_deck(deck, folder, owed=(), includes=()):
+        folder.mkdir(parents=True)
+        (folder / "run.out").write_text(FAILED_MEASURE)
+        raise runner.RunError(f"{folder}/deck.sp: ngspice exited with 1")
+    monkeypatch.setattr(runner, "run_deck", run_deck)
+    with pytest.raises(runner.RunError, match="exited with 1"):
+        corners.deck_output("deck", tmp_path / "run", ())

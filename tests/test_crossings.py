@@ -261,3 +261,161 @@ def test_offset_at_a_crossing_on_an_extraction(tmp_path):
     figures = crossings.run_case("sa_offset", crossings.SLICE_CASES[2], slice_netlist(tmp_path),
                                  tag="pytest_ff_hrhc")
     assert abs(figures["offset_mv"]) < 5.0
+
+
+# the column
+
+COLUMN_ROWS = {"read_access", "sense_margin", "writeback_slack", "writeback_close",
+               "powerup_recovery"}
+COLUMN_TIMES = {"column_read": [105.0, 110.0], "column_write": [29.0, 31.0],
+                "column_powerup": [28.7, 30.0]}
+
+
+def test_binding_rows_of_the_column(limits):
+    assert {row.name for row in crossings.binding_rows(limits, "z8t_column16")} == COLUMN_ROWS
+
+
+def test_column_cases_lie_in_the_ranges(limits):
+    for name in ("writeback_slack", "writeback_close", "sense_margin", "powerup_recovery"):
+        crossings.check_cases(limits, limits.row(name), crossings.COLUMN_CASES, exact=False)
+    access = [case.name for case in crossings.COLUMN_CASES
+              if crossings.within(limits, limits.row("read_access"), case)]
+    assert access == ["ss_lrlc", "ss_hot"]
+    cases = crossings.CELL_CASES + crossings.SLICE_CASES + crossings.COLUMN_CASES
+    assert len({case.name for case in cases}) == len(set(cases))
+
+
+def cell_extraction(folder, capacitance="1.5f"):
+    path = folder / "z8t_cell.spice"
+    path.write_text(netlist.cell_netlist().replace(".ends", f"C0 RBL VSS {capacitance}\n.ends"))
+    return path
+
+
+def fake_column(limits, tmp_path, monkeypatch, figures, cycles=None, bench="column_write"):
+    """Column crossings with the runs replaced: figures and cycle ends by case name."""
+    cycles = cycles or {}
+    runs = []
+
+    def run(name, point, netlists, tag="", rc="nominal"):
+        case = tag.removeprefix("crossing_")
+        runs.append((name, case, rc, netlists))
+        period = 12.0 if point.vdd < 1.5 else 5.0
+        found = figures[case]
+        return corners.ColumnRun(name, point, found, period, cycles.get(case, 6.0 * period / 12),
+                                 "" if len(found) == 2 else "write-back not timed", 30.0, 0.0)
+
+    folders = {}
+
+    def extract(rc, mag, folder, kit=None, block=""):
+        here = tmp_path / block / rc
+        here.mkdir(parents=True, exist_ok=True)
+        if block == "z8t_cell":
+            return cell_extraction(here, {"high": "1.9f", "low": "1.2f"}.get(rc, "1.5f"))
+        return slice_netlist(here)
+
+    monkeypatch.setattr(corners, "run_column", run)
+    monkeypatch.setattr(corners, "time_column", lambda rows, netlists: dict(COLUMN_TIMES))
+    monkeypatch.setattr(corners, "column_netlists",
+                        lambda cell_path, slice_path: corners.ColumnNetlists(
+                            (cell_path, slice_path, tmp_path / "z8t_column16.spice"),
+                            ("cell", "slice", "column"), True))
+    monkeypatch.setattr(crossings, "extract", extract)
+    nominal = {"z8t_cell": cell_extraction(tmp_path), "drwb_sa": slice_netlist(tmp_path)}
+    mags = {"z8t_cell": tmp_path / "z8t_cell.mag", "drwb_sa": tmp_path / "drwb_sa.mag"}
+    results, times, capacitance = crossings.run_blocks(limits, ["z8t_column16"], nominal, mags,
+                                                       workers=2)
+    return results, times, capacitance, runs
+
+
+def write_figures(**changes):
+    figures = {case.name: {"wb_slack_ns": 0.5, "wwl_close_ns": 1.5}
+               for case in crossings.COLUMN_CASES}
+    figures.update(changes)
+    return figures
+
+
+def test_column_crossings_run_the_chosen_bench(limits, tmp_path, monkeypatch):
+    results, times, capacitance, runs = fake_column(limits, tmp_path, monkeypatch, write_figures())
+    assert {name for name, *_ in runs} == {"column_write"}
+    assert [case for _, case, _, _ in runs] == [case.name for case in crossings.COLUMN_CASES]
+    netlists = {case: found for _, case, _, found in runs}
+    assert netlists["ff_hrhc"].paths[0].parent.name == "high"
+    assert netlists["ss_lrlc"].paths[1].parent.name == "low"
+    assert netlists["ss_cold"].paths[0] == tmp_path / "z8t_cell.spice"
+    assert len(results) == 2 * len(crossings.COLUMN_CASES)
+    assert set(times) == set(COLUMN_TIMES)
+    assert "z8t_cell, Magic, ngspice(hrhc)" in capacitance and "drwb_sa, signoff extract" in capacitance
+    text = crossings.crossings_text(results, times, capacitance, INFO)
+    rows = [line for line in text.splitlines() if line.split()[:2] == ["z8t_column16", "column_write"]]
+    assert len(rows) == 10 and all(line.rstrip().endswith("  met") for line in rows)
+    assert "Every block meets its row at every crossing." in text
+    assert "has no extraction yet" in text
+    pairs = [line.split()[:2] for line in text.splitlines() if "z8t_column16" in line
+             and line.split()[1:2] in (["ff_cold"], ["ff_cold_1v95"], ["ss_hot"])]
+    assert ["ff_hrhc", "ff_cold"] in pairs and ["ff_hrhc_1v95", "ff_cold_1v95"] in pairs
+    chosen = [line for line in text.splitlines() if line.startswith("column_write")]
+    assert chosen[0].rstrip().endswith("yes") and "29.00" in chosen[0]
+
+
+@pytest.mark.parametrize("slack, verdict", [(-0.001, "not met"), (0.0, "met")])
+def test_column_crossing_just_past_the_bound(limits, tmp_path, monkeypatch, slack, verdict):
+    figures = write_figures(ff_hrhc_1v95={"wb_slack_ns": slack, "wwl_close_ns": 1.5})
+    results, times, capacitance, _ = fake_column(limits, tmp_path, monkeypatch, figures)
+    text = crossings.crossings_text(results, times, capacitance, INFO)
+    row = [line for line in text.splitlines() if line.split()[:3] ==
+           ["z8t_column16", "column_write", "ff_hrhc_1v95"] and "wb_slack_ns" in line][0]
+    assert row.rstrip().endswith(f"  {verdict}")
+    assert ("z8t_column16 misses row writeback_slack at ff_hrhc_1v95" in text) is (verdict == "not met")
+
+
+def test_column_crossing_without_a_figure(limits, tmp_path, monkeypatch):
+    figures = write_figures(ss_cold={"wwl_close_ns": 2.0})
+    results, times, capacitance, _ = fake_column(limits, tmp_path, monkeypatch, figures)
+    missing = [result for result in results if result.value is None]
+    assert [(result.case.name, result.figure) for result in missing] == [("ss_cold", "wb_slack_ns")]
+    assert not missing[0].met
+    text = crossings.crossings_text(results, times, capacitance, INFO)
+    row = [line for line in text.splitlines() if line.split()[:3] ==
+           ["z8t_column16", "column_write", "ss_cold"] and "wb_slack_ns" in line][0]
+    assert "none" in row and row.rstrip().endswith("no figure")
+    assert ("z8t_column16 gave no wb_slack_ns at ss_cold, so it misses row writeback_slack there. "
+            "The deck printed ``write-back not timed``.") in text
+    assert "Every block meets" not in text
+
+
+def test_column_crossing_past_its_period(limits, tmp_path, monkeypatch):
+    results, times, capacitance, _ = fake_column(limits, tmp_path, monkeypatch, write_figures(),
+                                                 cycles={"ff_hot": 12.001})
+    text = crossings.crossings_text(results, times, capacitance, INFO)
+    assert ("The cycle of z8t_column16 at ff_hot ends 12.001 ns after its clock edge, past the "
+            "12 ns period") in text
+    row = [line for line in text.splitlines() if line.split()[:3] ==
+           ["z8t_column16", "column_write", "ff_hot"]][0]
+    assert row.rstrip().endswith("met, cycle past its period")
+    assert "Every block meets" not in text
+    exact = fake_column(limits, tmp_path, monkeypatch, write_figures(), cycles={"ff_hot": 12.0})
+    assert "Every block meets" in crossings.crossings_text(*exact[:3], INFO)
+
+
+def test_column_crossings_with_the_read_judge_access_at_ss_alone(limits, tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings.corners, "pick_bench", lambda times, judged: "column_read")
+    figures = {case.name: {"access_ns": 2.0, "dv_sae_mv": 100.0} for case in crossings.COLUMN_CASES}
+    results, *_ = fake_column(limits, tmp_path, monkeypatch, figures)
+    access = [result.case.name for result in results if result.figure == "access_ns"]
+    assert access == ["ss_lrlc", "ss_hot"]
+    assert len([result for result in results if result.figure == "dv_sae_mv"]) == 8
+
+
+def test_column_without_a_slice_extraction_fails(tmp_path, capsys):
+    report = tmp_path / "crossings.rst"
+    assert crossings.main(["--blocks", "z8t_column16", "--netlist", str(cell_extraction(tmp_path)),
+                           "--slice-netlist", str(tmp_path / "none.spice"),
+                           "--report", str(report)]) == 1
+    assert "signoff extract signoff/z8t.toml drwb_sa" in capsys.readouterr().err
+    assert not report.exists()
+
+
+def test_command_names_the_blocks_and_workers():
+    assert crossings.command(crossings.BLOCKS, 3) == "python3 -m flux_octet.crossings -j 3"
+    assert crossings.command(["z8t_column16"], 1) == (
+        "python3 -m flux_octet.crossings --blocks z8t_column16 -j 1")

@@ -78,7 +78,8 @@ def test_signoff_entries_of_the_slice():
     cells = [entry for entry in config["cell"] if entry["name"] == sa.NAME]
     assert len(cells) == 1
     assert cells[0]["ports"].split() == list(sa.PORTS)
-    assert cells[0]["schematic"] == "build/netlists/drwb_sa.spice" and cells[0]["layout"] == ""
+    assert cells[0]["schematic"] == "build/netlists/drwb_sa.spice"
+    assert cells[0]["layout"] == "build/gds/drwb_sa.gds"
     rows = [row for row in config["spec"] if row["figure"] == "sa_output.sae_dout_ns"]
     assert len(rows) == 1 and rows[0]["stretch"] and "corners" not in rows[0]
 
@@ -94,15 +95,11 @@ def write_sizes(path, with_slice):
     return path
 
 
-def test_netlists_wait_for_the_slice_table(tmp_path):
+def test_netlists_need_the_slice_table(tmp_path):
     sizes = write_sizes(tmp_path / "sizes.toml", False)
-    paths = netlist.write_all(tmp_path / "netlists", sizes)
-    assert [path.name for path in paths] == ["z8t_cell.spice"]
-    sizes = write_sizes(tmp_path / "sizes.toml", True)
-    paths = netlist.write_all(tmp_path / "netlists", sizes)
-    assert [path.name for path in paths] == ["z8t_cell.spice", "drwb_sa.spice"]
-    assert paths[1].read_text() == netlist.sa_netlist(DEVELOPMENT)
-    assert paths[0].read_text() == netlist.cell_netlist(cell.sizes(sizes))
+    with pytest.raises(sa.sizesmod.SizeError, match="no \\[drwb_sa\\] table"):
+        netlist.write_all(tmp_path / "netlists", sizes)
+    assert not (tmp_path / "netlists").exists()
 
 
 def test_netlists_of_a_garbled_sizes_file_fail(tmp_path):

@@ -11,7 +11,7 @@ PORTS = ("RBL", "RBLB", "WBL", "WBLB", "SEL", "READ", "WRITE", "DIN",
 PHASES = ("PRE_B", "RSE", "SAE", "WE", "WBE", "OLE")
 INNER = ("IN", "INB", "RS_B", "WSE")
 ROLES = ("pre", "rs", "latch_n0", "latch_n1", "latch_p", "tail", "write", "writeback", "logic_n", "logic_p",
-         "keeper", "out_n", "out_p")
+         "keeper", "out_n", "out_p", "drive_n", "drive_p")
 
 # switch truth table (reference paper, section II d, Table I); "din" and "dinb" are on only
 # when DIN is 1 or 0
@@ -111,16 +111,18 @@ def _nfet(name, drain, gate, source, role, group, body="VSS"):
     return Device(name, "nfet", drain, gate, source, body, role, group)
 
 
-def inverter(name: str, a: str, y: str, group: str) -> list:
-    return [_pfet(f"{name}P", y, a, "VDD", "logic_p", group),
-            _nfet(f"{name}N", y, a, "VSS", "logic_n", group)]
+def inverter(name: str, a: str, y: str, group: str, roles=("logic_p", "logic_n")) -> list:
+    pfet, nfet = roles
+    return [_pfet(f"{name}P", y, a, "VDD", pfet, group),
+            _nfet(f"{name}N", y, a, "VSS", nfet, group)]
 
 
-def nand2(name: str, a: str, b: str, y: str, group: str) -> list:
-    return [_pfet(f"{name}PA", y, a, "VDD", "logic_p", group),
-            _pfet(f"{name}PB", y, b, "VDD", "logic_p", group),
-            _nfet(f"{name}NA", y, a, f"{name.lower()}_m", "logic_n", group),
-            _nfet(f"{name}NB", f"{name.lower()}_m", b, "VSS", "logic_n", group)]
+def nand2(name: str, a: str, b: str, y: str, group: str, roles=("logic_p", "logic_n")) -> list:
+    pfet, nfet = roles
+    return [_pfet(f"{name}PA", y, a, "VDD", pfet, group),
+            _pfet(f"{name}PB", y, b, "VDD", pfet, group),
+            _nfet(f"{name}NA", y, a, f"{name.lower()}_m", nfet, group),
+            _nfet(f"{name}NB", f"{name.lower()}_m", b, "VSS", nfet, group)]
 
 
 def nor2(name: str, a: str, b: str, y: str, group: str) -> list:
@@ -195,7 +197,8 @@ def device_table(table: dict = TRUTH_TABLE) -> tuple:
     devices += inverter("OLB", "OLE", "OLEB", "output")
     devices += [_nfet("TN", "D", "OLE", "X", "logic_n", "output"),
                 _pfet("TP", "D", "OLEB", "X", "logic_p", "output")]
-    devices += inverter("XI", "X", "XB", "output")
+    # XB drives the keeper and the tri-state output, so its inverter is the drivers' size
+    devices += inverter("XI", "X", "XB", "output", ("drive_p", "drive_n"))
     devices += [_pfet("KP1", "k1", "XB", "VDD", "keeper", "output"),
                 _pfet("KP2", "X", "OLE", "k1", "keeper", "output"),
                 _nfet("KN2", "X", "OLEB", "k2", "keeper", "output"),
@@ -215,7 +218,8 @@ def device_table(table: dict = TRUTH_TABLE) -> tuple:
     devices += inverter("EB", "WE", "WEB", "decoder")
     devices += aoi22("RSA", "SEL", ties["rs_selected"], "SELB", ties["rs_unselected"], "RSN", "decoder")
     devices += inverter("RSI", "RSN", "RSC", "decoder")
-    devices += nand2("RSD", "RSE", "RSC", "RS_B", "decoder")
+    # RS_B runs the length of the latch beside IN and INB, so its driver is wider than a gate
+    devices += nand2("RSD", "RSE", "RSC", "RS_B", "decoder", ("drive_p", "drive_n"))
     devices += aoi22("WSA", "SEL", ties["ws_selected"], "SELB", ties["ws_unselected"], "WSN", "decoder")
     devices += nor2("WSD", "WEB", "WSN", "WSE", "decoder")
     return tuple(devices)

@@ -27,8 +27,10 @@ FIXED = {
     "logic_n": Size(MIN_W_UM, MIN_L_UM, 1),
     "logic_p": Size(0.84, MIN_L_UM, 1),
     "keeper": Size(MIN_W_UM, 0.5, 1),
-    "out_n": Size(0.84, MIN_L_UM, 1),
+    "out_n": Size(1.26, MIN_L_UM, 1),
     "out_p": Size(0.84, MIN_L_UM, 2),
+    "drive_n": Size(1.68, MIN_L_UM, 1),
+    "drive_p": Size(1.26, MIN_L_UM, 1),
 }
 
 

@@ -5,8 +5,11 @@ IN or INB are mirror images of themselves about the cell's centre line, with IN 
 INB, RBL and RBLB, WBL and WBLB exchanged, so that every device and wire on one latch
 node has its twin on the other.  The latch nfets form a cross quad over two strips
 (N0a N1a above N1b N0b), which is interleaved along each strip and common-centroid
-over both.  Below the latch sit the output latch, the data-out mux share and the
-switch decoder.
+over both.  The channels and runs among those strips are mirror images too: a net
+other than a twin pair runs on the centre line or as a pair of runs, and IN and INB
+cross once, between two supply shields.  The write drivers sit last, with their gates
+facing away from the latch, and the output latch, the data-out mux share and the
+switch decoder follow.
 """
 
 from collections import Counter, defaultdict
@@ -38,6 +41,9 @@ TWIN_NET.update({b: a for a, b in list(TWIN_NET.items())})
 PAIRS = (("IN", "INB"), ("RBL", "RBLB"), ("WBL", "WBLB"), ("b0", "b1"), ("D", "DD"), ("X", "DX"), ("DIN", "DINB"))
 
 TAP = "tap"
+LATCH = ("IN", "INB")
+# trials that the search for a plan of runs may take before it gives up
+RUN_TRIALS = 20000
 
 
 def fold(device: str, nf: int) -> list:
@@ -56,9 +62,10 @@ def stack(outer: str, inner: str, nf: int) -> list:
 def floorplan(nf: dict) -> list:
     """Strips from the top: name, kind, whether sources and drains face up, whether the strip
     is symmetric, and its islands of (device, finger) items.  A symmetric strip gives its left
-    half and its centre; its right half is the twin of the left."""
+    half and its centre; its right half is the twin of the left.  The left half's islands are
+    spread from the edge, and its inner ones are packed against the centre."""
     latch = nf["N0"]
-    for device in ("PG1", "PRW0", "P1", "NWD1", "NW1", "TDN", "OI1N", "TDP", "OI1P", "PRR1", "PRQR", "PR1", "PRQ"):
+    for device in ("PG1", "PRW0", "P0", "NWD1", "NW1", "TDN", "OI1N", "TDP", "OI1P", "PRR1", "PRQR", "PR1", "PRQ"):
         if nf[device] != 1:
             raise LayoutError(f"the floorplan draws {device} in one finger, the sizes give {nf[device]}")
     if latch % 2 or nf["N1"] != latch:
@@ -80,19 +87,24 @@ def floorplan(nf: dict) -> list:
             "left": [stack("NB0", "NBE0", nf["NB0"])],
             "centre": [[TAP]]}),
         ("latch_p", "p", True, True, {
-            "left": [[TAP], [("P1", 0, "drain_left")]],
-            "centre": [[("PR1", 0), ("PRQ", 0), ("PR0", 0)]]}),
+            "left": [[TAP], [("P0", 0)]],
+            "centre": [[("PR0", 0), ("PRQ", 0), ("PR1", 0)]]}),
         ("latch_top", "n", False, True, {
             "left": [[TAP], tail_left] if tail_left else [[TAP]],
             "centre": quad_top + ([tail_centre] if tail_centre else [])}),
         ("latch_bottom", "n", False, True, {
-            "left": [[TAP], [("NWD1", 0), ("NW1", 0)]],
+            "left": [[TAP]],
             "centre": quad_bottom}),
         ("sense_n", "n", False, True, {
-            "left": [[("TDN", 0), ("OI1N", 0)]],
+            "left": [[("TDN", 0)], [TAP]],
+            "inner": [[("OI1N", 0, "drain_left")]],
             "centre": [[TAP]]}),
         ("sense_p", "p", True, True, {
-            "left": [[("TDP", 0), ("OI1P", 0)]],
+            "left": [[("TDP", 0)], [TAP]],
+            "inner": [[("OI1P", 0, "drain_left")]],
+            "centre": [[TAP]]}),
+        ("write", "n", True, True, {
+            "inner": [[("NWD1", 0), ("NW1", 0)]],
             "centre": [[TAP]]}),
         ("output_p", "p", True, False, [
             [TAP], [("OLBP", 0), ("XIP", 0)], [("KP1", 0), ("KP2", 0)],
@@ -288,7 +300,9 @@ def draw(sizes: dict, rules: rulesmod.Rules, table: dict | None = None,
         edge_sym = max(margin_sym, d.well_pdiff) if kind == "p" else margin_sym
         edge = max(margin, d.well_pdiff) if kind == "p" else margin
         if symmetric:
-            left = build_islands(plan["left"], devices, sizes, nf, kind)
+            outer = build_islands(plan.get("left", []), devices, sizes, nf, kind)
+            inner = build_islands(plan.get("inner", []), devices, sizes, nf, kind)
+            left = outer + inner
             centre = []
             for items in plan["centre"]:
                 whole = build_islands([items], devices, sizes, nf, kind, split_widths=False)[0]
@@ -304,7 +318,15 @@ def draw(sizes: dict, rules: rulesmod.Rules, table: dict | None = None,
             for island, island_width in zip(centre, widths):
                 island.x0 = x
                 x += island_width + d.diff_space
-            spread(left, edge_sym, centre[0].x0, d, flush_right=False)
+            x = centre[0].x0
+            for island in reversed(inner):
+                x -= island.width(d) + d.diff_space
+                island.x0 = x
+            if outer:
+                spread(outer, edge_sym, x, d, flush_right=False)
+            elif x < edge_sym:
+                raise LayoutError(f"strip {name}: islands of {centre[0].x0 - x} nm do not fit in "
+                                  f"{centre[0].x0 - edge_sym} nm beside the centre")
             for island, twin in zip(left, reversed(right)):
                 twin.x0 = axis - island.x0 - island.width(d)
             if any(a.x0 + a.width(d) + d.diff_space > b.x0 for a, b in zip(right, right[1:])) or \
@@ -364,6 +386,142 @@ def class_extents(shapes, up: bool) -> dict:
     return found
 
 
+def through_cut(pin: Pin, d: Dimensions) -> Box:
+    return Box(pin.x - d.cont // 2, pin.y - d.cont // 2, pin.x - d.cont // 2 + d.cont, pin.y - d.cont // 2 + d.cont)
+
+
+def latch_sides(channels: list, axis: int) -> dict:
+    """Channel index to the sides of the centre line ("L", "R") on which IN has pins there."""
+    sides = {}
+    for channel in channels:
+        found = set()
+        for pin in channel.upper + channel.lower:
+            if pin.net == "IN":
+                found |= ({"L"} if 2 * pin.x <= axis else set()) | ({"R"} if 2 * pin.x >= axis else set())
+        if found:
+            sides[channel.index] = found
+    return sides
+
+
+def latch_chains(channels: list, axis: int) -> list:
+    """Runs of IN as (first, last, side).
+
+    The channels where IN has pins left of the centre line are chained by runs on the left, and
+    those with pins on the right by runs on the right.  Unless a channel already holds both, the
+    two chains meet once, in the channel whose pins lie closest to the centre line, because IN
+    and INB overlap there and need a shield.
+    """
+    sides = latch_sides(channels, axis)
+    if not sides:
+        raise LayoutError("IN has no pin in the slice")
+    chains = {side: sorted(index for index, found in sides.items() if side in found) for side in "LR"}
+    if chains["L"] and chains["R"] and not set(chains["L"]) & set(chains["R"]):
+        def cost(index):
+            other = "R" if "L" in sides[index] else "L"
+            inside = chains[other][0] < index < chains[other][-1]
+            spread_x = max(abs(2 * pin.x - axis) for pin in channels[index].upper + channels[index].lower
+                           if pin.net == "IN")
+            return (not inside, spread_x, index)
+
+        crossing = min(sides, key=cost)
+        other = "R" if "L" in sides[crossing] else "L"
+        chains[other] = sorted(chains[other] + [crossing])
+    return [(first, last, side) for side, stops in chains.items() for first, last in zip(stops, stops[1:])]
+
+
+def latch_reach(channels: list, runs: list, width: int, d: Dimensions, trunk_pad: int, half_run: int) -> dict:
+    """Channel index to the x extent of the metal of IN and INB in or across that channel."""
+    reach = {}
+    for channel in channels:
+        spans = route.segments(channel, width, d.stub, trunk_pad)
+        extents = [spans[net] for net in LATCH if net in spans]
+        extents += [(run.x - half_run, run.x + half_run) for run in runs
+                    if run.net in LATCH and run.first <= channel.index <= run.last]
+        if extents:
+            reach[channel.index] = (min(x0 for x0, _x1 in extents), max(x1 for _x0, x1 in extents))
+    return reach
+
+
+def hull(*spans) -> tuple:
+    return (min(x0 for x0, _x1 in spans), max(x1 for _x0, x1 in spans))
+
+
+def symmetric_tracks(channel: route.Channel, reach: tuple, twins: dict, axis: int, near: int,
+                     d: Dimensions, width: int, trunk_pad: int) -> None:
+    """Tracks of a channel that IN or INB runs in or across, drawn as their own mirror image.
+
+    Segments that come near the latch nodes are widened to their mirror image, or to their
+    twin's, and IN and INB share one track.  Where they overlap, they take two tracks between
+    two shields of one supply, joined at their ends into a ring.
+    """
+    spans = channel.spans
+
+    def mirror(span):
+        return (axis - span[1], axis - span[0])
+
+    for net, span in list(spans.items()):
+        if net not in twins and span != (0, width) and span[1] + near > reach[0] and span[0] - near < reach[1]:
+            spans[net] = hull(span, mirror(span))
+    for net in list(spans):
+        twin = twins.get(net)
+        if twin in spans and net < twin:
+            joined = hull(spans[net], mirror(spans[twin]))
+            spans[net], spans[twin] = joined, mirror(joined)
+
+    space = d.m2_space
+
+    def apart(a, b):
+        return a[1] + space <= b[0] or b[1] + space <= a[0]
+
+    shield = None
+    if all(net in spans for net in LATCH) and not apart(spans["IN"], spans["INB"]):
+        shield = next((net for net in ("VSS", "VDD") if net in spans), None)
+        if shield is None:
+            raise LayoutError(f"channel {channel.index}: IN and INB overlap and no supply runs there to shield them")
+        channel.shielded = shield
+        fresh = route.segments(channel, width, d.stub, trunk_pad)
+        ring0 = min(spans["IN"][0], spans["INB"][0]) - space - d.landing
+        ring = (ring0, axis - ring0)
+        for name in (shield, shield + route.SHIELD):
+            found = fresh.get(name, ring)
+            spans[name] = hull(found, mirror(found), ring)
+        channel.rings.append(ring)
+
+    pairs = route.constraints(channel, d.stub, d.m1_space)
+    units, done = [], set()
+    if shield:
+        first, second = ("INB", "IN") if ("INB", "IN") in pairs else ("IN", "INB")
+        if (second, first) in pairs:
+            raise LayoutError(f"channel {channel.index}: vertical constraints form a cycle among IN and INB")
+        # Each shield is two tracks deep, so that a net beyond it sees the nearer of the two
+        # latch nodes little more than the farther.
+        lower = shield + route.SHIELD
+        rows = [[(shield, *spans[shield])], [], [(first, *spans[first])], [(second, *spans[second])], [],
+                [(lower, *spans[lower])]]
+        units.append(route.Unit(rows, [[spans[shield]]] + [[ring]] * 4 + [[spans[lower]]], (0, 0, "")))
+        done |= {shield, first, second, lower}
+    for net in sorted(spans, key=lambda net: (spans[net][0], net)):
+        if net in done:
+            continue
+        twin = twins.get(net)
+        if twin in spans:
+            a, b = spans[net], spans[twin]
+            if apart(a, b):
+                # nothing else shares the latch nodes' track
+                rows, keep = [[(net, *a), (twin, *b)]], [[(0, width)] if net in LATCH else [a, b]]
+            else:
+                upper, lower = (twin, net) if (twin, net) in pairs else (net, twin)
+                rows, keep = [[(upper, *spans[upper])], [(lower, *spans[lower])]], [[spans[upper]], [spans[lower]]]
+            done |= {net, twin}
+            rank = (0 if net in LATCH else 1, spans[net][0], net)
+        else:
+            rows, keep = [[(net, *spans[net])]], [[spans[net]]]
+            done.add(net)
+            rank = (2, spans[net][0], net)
+        units.append(route.Unit(rows, keep, rank))
+    route.assign_units(channel, units, pairs, space)
+
+
 def assemble(strips, d, rules, tile, cell_drawn) -> Slice:
     width, axis = tile.pitch, tile.cell_width
     keep = top_keepout(cell_drawn, rules)
@@ -380,6 +538,25 @@ def assemble(strips, d, rules, tile, cell_drawn) -> Slice:
             pin.width = d.stub
             outward_up = (pin.side == "sd") == strip.faces_up
             (channels[index].lower if outward_up else channels[index + 1].upper).append(pin)
+
+    # A tap's pin on its gate side stays where its supply has other pins there, and among the
+    # latch nodes' channels also where it has pins further on, because the supply then crosses
+    # the strip without a run.
+    last_core = max(latch_sides(channels, axis))
+    for index, strip in enumerate(strips):
+        gate_side = channels[index + 1] if strip.faces_up else channels[index]
+        beyond = channels[index + 1:] if strip.faces_up else channels[:index + 1]
+        if gate_side.index > last_core:
+            beyond = [gate_side]
+        side = gate_side.upper if strip.faces_up else gate_side.lower
+        for pin in [pin for pin in side if pin.side == "through"]:
+            if not any(other.net == pin.net and other.side != "through"
+                       for channel in beyond for other in channel.upper + channel.lower):
+                side.remove(pin)
+                strip.pins.remove(pin)
+                # a tap of one contact row shares its cut with its other pin
+                if not any((other.x, other.y) == (pin.x, pin.y) for other in strip.pins):
+                    strip.shapes.remove(("viali", through_cut(pin, d), pin.net))
     columns = landing_columns(cell_drawn)
     for column in columns:
         # the via landing is wider than the column; keep it inside the cell's outline
@@ -411,47 +588,82 @@ def assemble(strips, d, rules, tile, cell_drawn) -> Slice:
         xs = sorted(pin.x for pin in pins_of(net))
         return xs[len(xs) // 2]
 
-    def self_mirrored(net, first, last):
-        xs = [pin.x for index in (first, last) for pin in channels[index].upper + channels[index].lower
-              if pin.net == net]
-        return all(any(abs(x + other - axis) <= 10 for other in xs) for x in xs)
-
+    # Columns lie a run pitch apart about the centre line, on it or straddling it, whichever
+    # gives more of them.  The outermost keeps half a pitch, less the gap, from the slice's
+    # edge, so that it clears the neighbouring slice's.
     trunk_pitch = max(m3_pad + d.m3_space, d.via3 + 2 * d.via3_m4 + d.m4_space)
-    reach = (width - 2 * ((m3_pad + d.m3_space) // 2)) // 2 // trunk_pitch
+    edge = max(max(m3_pad, d.via3 + 2 * d.via3_m4) // 2, -(-(trunk_pitch - tile.gap) // 2))
+    reach = (axis // 2 - edge) // trunk_pitch
     columns_x = [axis // 2 + k * trunk_pitch for k in range(-reach, reach + 1)]
-    columns_x = [x for x in columns_x if (m3_pad + d.m3_space) // 2 <= x <= width - (m3_pad + d.m3_space) // 2]
-    columns_x = [x for x in columns_x if axis - x in columns_x]
-    grid = [route.Column(x) for x in columns_x]
+    straddle = (axis // 2 - edge - trunk_pitch // 2) // trunk_pitch
+    if 2 * straddle + 2 > len(columns_x) and trunk_pitch % 10 == 0:
+        columns_x = [axis // 2 + trunk_pitch // 2 + k * trunk_pitch for k in range(-straddle - 1, straddle + 1)]
+    # two channels are close where the strip between holds its pins nearer than a run's pad
+    # and the layer's spacing
+    close = frozenset((index, index + 1) for index, strip in enumerate(strips)
+                      if max(pin.y for pin in strip.pins) - min(pin.y for pin in strip.pins) <
+                      max(m3_pad, -(-rules["m3.6"] // m3_pad)) + d.m3_space)
+    grid = [route.Column(x, close=close) for x in columns_x]
+
+    # channels that a tap joins across its strip need no run between them
+    joined = defaultdict(dict)
+    for index, strip in enumerate(strips):
+        for pin in strip.pins:
+            if pin.side == "through":
+                joined[pin.net][index + 1] = index
     pieces = []
     for net, used in where.items():
-        stops = sorted(used)
-        pieces += [(net, a, b) for a, b in zip(stops, stops[1:])]
+        if net in LATCH:
+            continue
+        stops = [stop for stop in sorted(used) if joined[net].get(stop) not in used]
+        ends = {}
+        for stop in sorted(used):
+            ends[stop] = ends[joined[net][stop]] if joined[net].get(stop) in used else stop
+        lasts = {}
+        for stop in sorted(used):
+            lasts[ends[stop]] = stop
+        pieces += [(net, lasts[a], b) for a, b in zip(stops, stops[1:])]
+
+    # Every run that starts above the latch nodes' last channel has its mirror image: the twin
+    # of its net, or its own net at the mirror column or alone at the centre, so that IN and
+    # INB see mirror-image neighbours.  A net whose pins there lie in the two outermost
+    # columns' reach on one side may also run alone in them.
+    chains = latch_chains(channels, axis)
+    mirrored = [route.Mirrored("IN", "INB", first, last, side) for first, last, side in chains]
+    alone = []
+    for net, first, last in pieces:
+        twin = twins.get(net)
+        if first >= last_core:
+            alone.append((net, first, last))
+        elif twin and (twin, first, last) in pieces:
+            if net < twin:
+                mirrored.append(route.Mirrored(net, twin, first, last, "twins"))
+        else:
+            xs = [2 * pin.x - axis for channel in channels[first:min(last, last_core) + 1]
+                  for pin in channel.upper + channel.lower if pin.net == net]
+            outer = 2 * (columns_x[-2] - trunk_pitch // 2) - axis
+            kind = "outer R" if min(xs) >= outer else "outer L" if max(xs) <= -outer else "mirror"
+            mirrored.append(route.Mirrored(net, net, first, last, kind))
     wanted = {net: median(net) for net in where}
-    # Runs beside the latch nodes are centred or doubled at the mirror column, so that IN and
-    # INB see mirror-image neighbours.
-    core = (min(where["IN"]), max(where["IN"]))
-    centred = {piece for piece in pieces if piece[0] not in twins
-               and (self_mirrored(*piece) or core[0] <= piece[1] and piece[2] <= core[1])}
-    runs = route.place_runs(pieces, grid, wanted, twins, centred)
+    runs = route.plan_runs(mirrored, alone, grid, wanted, twins, RUN_TRIALS)
     for run in runs:
         for index in (run.first, run.last):
             channels[index].trunks.setdefault(run.net, set()).add(run.x)
+    half_run = max(m3_pad, d.via3 + 2 * d.via3_m4) // 2
+    reach_of = latch_reach(channels, runs, width, d, trunk_pad, half_run)
 
     # tracks
-    # In the channels of the latch nodes every segment is made its own mirror image, for the
-    # same reason.
     ranking = [net for pair in PAIRS for net in pair]
     for channel in channels:
         channel.spans = route.segments(channel, width, d.stub, trunk_pad)
-        if core[0] <= channel.index <= core[1]:
-            channel.spans = {net: (x0, x1) if net in twins or x1 - x0 == width else
-                             (min(x0, axis - x1), max(x1, axis - x0))
-                             for net, (x0, x1) in channel.spans.items()}
         for pin in channel.upper + channel.lower:
             if pin.net not in channel.spans:
                 raise LayoutError(f"the {pin.side} pin of {pin.owner} on {pin.net} has nothing to join")
-        route.assign(channel, channel.spans, route.constraints(channel, d.stub, d.m1_space), d.m2_space,
-                     ranking)
+        if channel.index in reach_of:
+            symmetric_tracks(channel, reach_of[channel.index], twins, axis, 2 * d.track, d, width, trunk_pad)
+        else:
+            route.assign(channel, channel.spans, route.constraints(channel, d.stub, d.m1_space), d.m2_space,
+                         ranking)
 
     # strips from the top edge down
     channels[0].top = -max(keep["metal3"] + max(m3_pad, d.via3 + 2 * d.via3_m3) // 2,
@@ -525,23 +737,33 @@ def assemble(strips, d, rules, tile, cell_drawn) -> Slice:
 
     landing_half = d.landing // 2
     cut_pitch = rules["via.1a_a"] + rules["via.2"]
+    pads = []
     for channel in channels:
-        for net, (x0, x1) in channel.spans.items():
-            y = channel.y(net)
-            add("metal2", Box(x0, y - landing_half, x1, y + landing_half), net)
+        for name, (x0, x1) in channel.spans.items():
+            y = channel.y(name)
+            add("metal2", Box(x0, y - landing_half, x1, y + landing_half), route.net_of(name))
+        if channel.rings:
+            top = channel.y(channel.shielded) + landing_half
+            bottom = channel.y(channel.shielded + route.SHIELD) - landing_half
+            for x0, x1 in channel.rings:
+                add("metal2", Box(x0, bottom, x0 + d.landing, top), channel.shielded)
+                add("metal2", Box(x1 - d.landing, bottom, x1, top), channel.shielded)
+                add("metal2", Box(x0, top - pitch - d.landing, x1, top), channel.shielded)
+                add("metal2", Box(x0, bottom, x1, bottom + pitch + d.landing), channel.shielded)
         vias = defaultdict(list)
         for pin in channel.upper + channel.lower:
-            y = channel.y(pin.net)
+            segment = channel.segment(pin)
+            y = channel.y(segment)
             via = Box(pin.x - half, y - half, pin.x - half + d.via, y - half + d.via)
             landing = via.grown(0, d.via_m1)
             add("metal1", landing, pin.net)
             # two stubs of one net closer than a via pitch share one via and a metal1 bridge
-            near = [other for other in vias[pin.net] if abs(other.x0 - via.x0) < d.via + d.m1_space]
+            near = [other for other in vias[segment] if abs(other.x0 - via.x0) < d.via + d.m1_space]
             if near:
                 other = near[0]
                 add("metal1", Box(min(other.x0, via.x0), landing.y0, max(other.x1, via.x1), landing.y1), pin.net)
             if not near or abs(near[0].x0 - via.x0) >= cut_pitch:
-                vias[pin.net].append(via)
+                vias[segment].append(via)
                 add("via1", via, pin.net)
             if pin.side == "column":
                 add("metal1", Box(pin.column[0], landing.y0, pin.column[1], 0), pin.net)
@@ -560,18 +782,37 @@ def assemble(strips, d, rules, tile, cell_drawn) -> Slice:
                 add("metal3", via2.grown((m3_pad - d.via2) // 2), net)
     for run in runs:
         top, bottom = channels[run.first].y(run.net), channels[run.last].y(run.net)
+        # Where IN and INB take two tracks, both their runs reach the farther one, so that
+        # they stay equally long.
+        reach_top, reach_bottom = top, bottom
+        if run.net in LATCH and channels[run.first].shielded:
+            reach_top = max(channels[run.first].y(net) for net in LATCH)
+        if run.net in LATCH and channels[run.last].shielded:
+            reach_bottom = min(channels[run.last].y(net) for net in LATCH)
         if run.layer == "metal3":
-            add("metal3", Box(run.x - m3_pad // 2, bottom - m3_pad // 2, run.x - m3_pad // 2 + m3_pad,
-                              top + m3_pad // 2), run.net)
+            add("metal3", Box(run.x - m3_pad // 2, reach_bottom - m3_pad // 2, run.x - m3_pad // 2 + m3_pad,
+                              reach_top + m3_pad // 2), run.net)
             continue
         m4_pad = d.via3 + 2 * d.via3_m4
+        add("metal4", Box(run.x - m4_pad // 2, reach_bottom - m4_pad // 2, run.x - m4_pad // 2 + m4_pad,
+                          reach_top + m4_pad // 2), run.net)
         for y in (top, bottom):
             via3 = Box(run.x - d.via3 // 2, y - d.via3 // 2, run.x - d.via3 // 2 + d.via3, y - d.via3 // 2 + d.via3)
             add("via3", via3, run.net)
             add("metal3", via3.grown(0, d.via3_m3), run.net)
-            add("metal3", pad3(run.x, y, -1 if y == top else 1), run.net)
-        add("metal4", Box(run.x - m4_pad // 2, bottom - m4_pad // 2, run.x - m4_pad // 2 + m4_pad,
-                          top + m4_pad // 2), run.net)
+            pads.append((run, y, -1 if y == top else 1))
+
+    # A pad stretched along its run can reach another net's metal3 in the next channel when the
+    # strip between is short; it is then stretched the other way.
+    metal3 = [(box, net) for layer, box, net in shapes if layer in ("metal3", "via2", "via3")]
+    for run, y, toward in pads:
+        for way in (toward, -toward):
+            pad = pad3(run.x, y, way)
+            if not any(net != run.net and box.x0 < pad.x1 + d.m3_space and pad.x0 < box.x1 + d.m3_space and
+                       box.y0 < pad.y1 + d.m3_space and pad.y0 < box.y1 + d.m3_space for box, net in metal3):
+                break
+        add("metal3", pad, run.net)
+        metal3.append((pad, run.net))
 
     # n-wells
     wells = well_spans(strips, d)
@@ -622,6 +863,8 @@ def labelled(result: Slice, d: Dimensions) -> list:
     segments = defaultdict(list)
     for channel in result.channels:
         for net, (x0, x1) in channel.spans.items():
+            if net != route.net_of(net):
+                continue
             y = channel.y(net)
             box = Box(x0, y - d.via // 2, x1, y - d.via // 2 + d.via)
             segments[net].append(box)
@@ -646,12 +889,16 @@ def labelled(result: Slice, d: Dimensions) -> list:
     return labels
 
 
-def drawn(sizes: dict | None = None, rules: rulesmod.Rules | None = None, table: dict | None = None) -> Slice:
-    """The slice with its bottom edge at y = 0 and its top edge, where the cells land, at its height."""
+def drawn(sizes: dict | None = None, rules: rulesmod.Rules | None = None, table: dict | None = None,
+          cell_sizes: dict | None = None) -> Slice:
+    """The slice with its bottom edge at y = 0 and its top edge, where the cells land, at its height.
+
+    The column pitch is that of the bit cell drawn from cell_sizes, by default the design's."""
     rules = rules or rulesmod.load()
     sizes = sizes or block.sizes()
     d = Dimensions.from_rules(rules)
-    result = draw(sizes, rules, table)
+    cell_drawn = cellmod.drawn(cell_sizes, rules)
+    result = draw(sizes, rules, table, tilingmod.tiling(cell_drawn, rules), cell_drawn)
     result.labels = labelled(result, d)
     box = result.bbox(d.implant)
     if box.y1 != 0 or box.x0 != 0 or box.x1 != result.width:

@@ -185,7 +185,8 @@ def draw_strip(strip: Strip, d: Dimensions, uncontacted: set) -> None:
     level_y.append(level_y[0] - d.level_step)
     shapes, pins, gates = [], [], []
 
-    def sd_column(x0: int, x1: int, height: int, net: str, owner: str, layer: str = cont) -> None:
+    def sd_column(x0: int, x1: int, height: int, net: str, owner: str, layer: str = cont,
+                  through: bool = False) -> None:
         rows = contact_rows(-height + d.cont_side, -d.cont_side, d)
         for y0, y1 in rows:
             shapes.append((layer, Box(x0, y0, x1, y1), net))
@@ -194,6 +195,12 @@ def draw_strip(strip: Strip, d: Dimensions, uncontacted: set) -> None:
         top = rows[0]
         shapes.append(("viali", Box(x0, top[0], x1, top[1]), net))
         pins.append(Pin(net, (x0 + x1) // 2, (top[0] + top[1]) // 2, "sd", owner))
+        if through:
+            # a tap also leaves by its gate side, so that its supply crosses the strip
+            bottom = rows[-1]
+            if len(rows) > 1:
+                shapes.append(("viali", Box(x0, bottom[0], x1, bottom[1]), net))
+            pins.append(Pin(net, (x0 + x1) // 2, (bottom[0] + bottom[1]) // 2, "through", owner))
 
     for island in strip.islands:
         x = island.x0
@@ -201,7 +208,7 @@ def draw_strip(strip: Strip, d: Dimensions, uncontacted: set) -> None:
             width = island.width(d)
             shapes.append((tap, Box(x, -tap_height, x + width, 0), island.tap))
             sd_column(x + d.tap_side, x + d.tap_side + d.cont, tap_height, island.tap, f"tap {strip.name}",
-                      tap_cont)
+                      tap_cont, through=True)
             continue
         fingers = island.fingers
         rows = contact_levels(fingers, d, island.from_right)
