@@ -61,11 +61,11 @@ def test_extraction_without_magic_fails(tmp_path, monkeypatch):
 
 @pytest.mark.magic
 def test_variants_extract_different_capacitance(tmp_path):
-    if not crossings.MAG.is_file():
-        pytest.fail(f"{crossings.MAG} is missing; run make layout")
-    high = crossings.extract("high", crossings.MAG, tmp_path)
-    low = crossings.extract("low", crossings.MAG, tmp_path)
-    nominal = crossings.extract("nominal", crossings.MAG, tmp_path)
+    from flux_octet import layout
+    mag = next(path for path in layout.write_cell(build=tmp_path / "build") if path.suffix == ".mag")
+    high = crossings.extract("high", mag, tmp_path)
+    low = crossings.extract("low", mag, tmp_path)
+    nominal = crossings.extract("nominal", mag, tmp_path)
     assert (high.parent.name, low.parent.name, nominal.parent.name) == ("hrhc", "lrlc", "nominal")
     assert (crossings.wiring_capacitance(high) > crossings.wiring_capacitance(nominal)
             > crossings.wiring_capacitance(low) > 0)
