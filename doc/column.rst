@@ -122,8 +122,8 @@ Timing
 ~~~~~~
 
 The edges below are the first read of ``column_read`` (row 15, every cell storing 1) and the
-second cycle of ``column_write`` (row 0 with SEL low), in ns after the clock edge. They were made
-by ``python3 -m flux_octet.column_timing tt ss_hot`` on the working tree over commit f78e481.
+second cycle of ``column_write`` (row 0 with SEL low), in ns after the clock edge, on the schematic.
+They were made by ``python3 -m flux_octet.column_timing tt ss_hot`` at commit ce4862d.
 
 ==============================  =======  ===========
 read                            tt (ns)  ss_hot (ns)
@@ -131,13 +131,13 @@ read                            tt (ns)  ss_hot (ns)
 PRE_B rises, precharge off      0.262    0.665
 RWL15 falls                     0.528    1.433
 replica bitline at VDD/2        0.549    1.494
-SAE rises                       0.663    1.797
-RSE falls, read switches off    0.689    1.886
-OLE rises                       0.727    1.991
-DOUT crosses VDD/2              0.949    2.604
-RWL15 rises                     1.109    2.938
-OLE falls                       1.265    3.373
-PRE_B falls, precharge on       1.316    3.523
+SAE rises                       0.663    1.798
+RSE falls, read switches off    0.705    1.922
+OLE rises                       0.728    1.992
+DOUT crosses VDD/2              0.940    2.577
+RWL15 rises                     1.110    2.939
+OLE falls                       1.266    3.374
+PRE_B falls, precharge on       1.316    3.524
 ==============================  =======  ===========
 
 ==============================  =======  ===========
@@ -146,13 +146,13 @@ write, SEL low                  tt (ns)  ss_hot (ns)
 PRE_B rises, precharge off      0.262    0.665
 RWL0 falls                      0.528    1.431
 SAE rises                       0.662    1.791
-WBE rises                       0.752    2.071
-WBL at 10 % of VDD              0.834    2.377
-WWL0 rises                      1.110    3.137
-replica WWL rises               1.169    3.272
-WWL0 below 10 % of VDD          1.581    4.340
-PRE_B falls, precharge on       2.170    5.921
-RWL0 rises                      2.310    6.238
+WBE rises                       0.750    2.072
+WBL at 10 % of VDD              0.838    2.389
+WWL0 rises                      1.113    3.146
+replica WWL rises               1.177    3.295
+WWL0 below 10 % of VDD          1.587    4.371
+PRE_B falls, precharge on       2.178    5.977
+RWL0 rises                      2.316    6.295
 ==============================  =======  ===========
 
 In a write, WWL closes before precharge restarts and RWL returns after that. In a read, RWL
@@ -209,51 +209,49 @@ are tests.
 Results
 -------
 
-The figures come from ``signoff run signoff/z8t.toml --only spec -j 3`` on the working tree over
-commit f78e481, on the schematic (signoff's ``/schematic`` items). The rows themselves stay pending
-until the column is drawn.
+The figures come from ``signoff run signoff/z8t.toml -j 5`` at commit ce4862d, on the schematic
+(signoff's ``/schematic`` items, with the cell and slice schematics). The rows themselves stay
+pending until the column is drawn.
 
 ================  ==============  ========  ========  ========  ========  ========
 row               bound           tt        ss_hot    ff_cold   fs_cold   sf_hot
 ================  ==============  ========  ========  ========  ========  ========
-read_access       at most 3 ns    .         1.171 ns  .         .         .
-sense_margin      at least 50 mV  580.5 mV  406.4 mV  582.3 mV  343.7 mV  567.6 mV
-writeback_slack   at least 0 ns   0.276 ns  0.760 ns  0.199 ns  0.728 ns  0.253 ns
-writeback_close   at least 0 ns   0.589 ns  1.582 ns  0.434 ns  1.652 ns  0.550 ns
+read_access       at most 3 ns    .         1.218 ns  .         .         .
+sense_margin      at least 50 mV  574.0 mV  399.0 mV  528.6 mV  340.2 mV  564.7 mV
+writeback_slack   at least 0 ns   0.275 ns  0.757 ns  0.190 ns  0.741 ns  0.243 ns
+writeback_close   at least 0 ns   0.591 ns  1.606 ns  0.441 ns  1.671 ns  0.548 ns
 powerup_recovery  0               0         0         0         0         0
 ================  ==============  ========  ========  ========  ========  ========
 
-read_access is judged at ss_hot only.
+read_access is judged at ss_hot only. The access at the other corners is 0.411 ns (tt), 0.295 ns
+(ff_cold), 1.527 ns (fs_cold) and 0.375 ns (sf_hot).
 
 For comparison only, the reference paper gives a read time of 0.8 ns for its Z8T array
 ("Design of Low Power Zigzag 8T SRAM array with Differential Write Back Scheme", Table 3), in
-another process. The column reads in 0.42 ns at tt, 1.8 V and 1.17 ns at ss, 1.2 V, 125 C.
+another process. The column reads in 0.41 ns at tt, 1.8 V and 1.22 ns at ss, 1.2 V, 125 C.
 
-The same benches were run once at the crossings of the specification's ranges through
-``flux_octet.benches.run``, on the working tree over commit f78e481. Every figure meets its row's
-bound there too.
+``make corners`` runs the column's shortest bench, column_write, over the 45-point grid with the
+extracted cell and slice (report Column corners), and ``make crossings`` runs it at the crossings
+(report Crossings). On the schematic the column works everywhere. With the extracted slice the
+read path is slower, because IN and INB carry about 15 fF of wiring each: an earlier drawing of the
+slice gave 2.59 ns of access and 104 mV of sense margin at ss_hot, and one grid point (sf, 1.2 V,
+-40 C) read a 1 as 0. The report Column corners gives the figures of the current slice.
 
-================  ========  ========  ========  =========  ===========
-point             access    dv_sae    wb_slack  wwl_close  read_errors
-================  ========  ========  ========  =========  ===========
-ss, 1.2 V, -40 C  1.995 ns  244.1 mV  1.012 ns  2.327 ns   0
-ff, 1.2 V, 125 C  0.747 ns  425.1 mV  0.486 ns  1.059 ns   0
-ss, 1.8 V, -40 C  0.514 ns  578.4 mV  0.296 ns  0.659 ns   0
-================  ========  ========  ========  =========  ===========
+NR0 halved
+~~~~~~~~~~
 
-A fault with NR0 of the read cell halved (0.42 um) was run once through the same runner, on a copy
-of the column netlist in which row 15 uses a cell with that NR0. The replica is unchanged, so SAE
-does not move, and neither read_access nor sense_margin fails, so the fault is not caught by
-either row.
+NR0 of the read cell (row 15) was halved to 0.42 um in a copy of the column netlist, in which row 15
+uses a second cell subcircuit with that NR0, and the column_read deck was run through the project's
+runner at ss_hot and at fs_cold, the corner of least dv_sae, at commit ce4862d. The run without the
+change reproduces signoff's figures exactly. The replica is unchanged, so SAE does not move, and
+neither read_access nor sense_margin fails, so the fault is not caught by either row.
 
-=======  ======================  ======================  =====================  =====================
-point    access, NR0 0.84 um     access, NR0 0.42 um     dv_sae, NR0 0.84 um    dv_sae, NR0 0.42 um
-=======  ======================  ======================  =====================  =====================
-ss_hot   1.1708 ns               1.1723 ns               406.4 mV               380.6 mV
-fs_cold  1.4313 ns               1.4341 ns               343.7 mV               319.3 mV
-=======  ======================  ======================  =====================  =====================
-
-The differential falls only in the read of 1, which NR0 carries (411.9 to 380.6 mV at ss_hot).
+=======  ===================  ===================  ==================  ==================
+point    access, NR0 0.84 um  access, NR0 0.42 um  dv_sae, NR0 0.84   dv_sae, NR0 0.42
+=======  ===================  ===================  ==================  ==================
+ss_hot   1.2183 ns            1.2201 ns            399.0 mV            374.2 mV
+fs_cold  1.5270 ns            1.5307 ns            340.2 mV            316.2 mV
+=======  ===================  ===================  ==================  ==================
 
 Hand model
 ----------
@@ -274,39 +272,30 @@ them at each point.
 * dv_sae is the smaller of dv_RBL and dv_IN.
 
 The access time must lie within 25 % and the differential within 40 % of ``column_read``, which
-catches a factor of 2 either way. ``python3 -m flux_octet.hand.column`` (working tree over commit
-f78e481, extracted cell) gave:
+catches a factor of 2 either way. ``python3 -m flux_octet.hand.column`` (commit ce4862d, extracted
+cell) gave:
 
 ==================  ===========  ==============  ============  ==========  ===========  ===========  ============  ============
 point               I read (uA)  C bitline (fF)  C latch (fF)  stage (ps)  access hand  access sim   dv_sae hand   dv_sae sim
 ==================  ===========  ==============  ============  ==========  ===========  ===========  ============  ============
-tt, 1.8 V, 27 C     394.0        15.7            9.4           50          0.455 ns     0.421 ns     710 mV        581 mV
-ss, 1.2 V, 125 C    98.1         17.3            9.2           124         1.141 ns     1.171 ns     455 mV        406 mV
-ff, 1.95 V, -40 C   588.8        14.8            9.5           40          0.363 ns     0.297 ns     742 mV        582 mV
-fs, 1.2 V, -40 C    106.9        17.5            8.6           126         1.160 ns     1.431 ns     359 mV        344 mV
-sf, 1.95 V, 125 C   436.4        14.5            9.6           48          0.443 ns     0.383 ns     775 mV        568 mV
+tt, 1.8 V, 27 C     394.0        15.8            9.4           50          0.455 ns     0.411 ns     710 mV        574 mV
+ss, 1.2 V, 125 C    98.1         17.4            9.2           124         1.141 ns     1.218 ns     455 mV        399 mV
+ff, 1.95 V, -40 C   588.8        14.8            9.5           40          0.363 ns     0.295 ns     742 mV        529 mV
+fs, 1.2 V, -40 C    106.9        17.6            8.5           126         1.160 ns     1.527 ns     359 mV        340 mV
+sf, 1.95 V, 125 C   436.4        14.6            9.6           48          0.443 ns     0.375 ns     775 mV        565 mV
 ==================  ===========  ==============  ============  ==========  ===========  ===========  ============  ============
 
-At ss, 1.2 V, 125 C the hand access is 2.6 % short of the simulation. The differential is
-predicted high at the fast corners, where the stage count overstates the sense delay. On the
-schematic the bitline moves tens of millivolts per picosecond, so the differential at SAE is set by
-how far IN follows RBL through the read switch, not by the timer. ``tests/test_hand_column.py``
-holds both tolerances at ss, 1.2 V, 125 C with the schematic cell, so that it runs without a
-layout.
+At ss, 1.2 V, 125 C the hand access is 6.3 % short of the simulation. The differential is
+predicted high at the fast corners, where the stage count overstates the sense delay, and at
+ff, 1.95 V, -40 C it misses its 40 % tolerance (742 against 529 mV, 40.4 %); that point is a listed
+miss of the hand model. The access at fs, 1.2 V, -40 C is 24 % short, just inside its tolerance. On
+the schematic the bitline moves tens of millivolts per picosecond, so the differential at SAE is
+set by how far IN follows RBL through the read switch, not by the timer.
+``tests/test_hand_column.py`` holds both tolerances at ss, 1.2 V, 125 C with the schematic cell,
+so that it runs without a layout.
 
 Run times
 ---------
 
-One run of each bench at each corner, three at a time on the shared 8-core machine, in the signoff
-run above (224 s for the whole spec group):
-
-==================  ====  ======  =======  =======  ======
-bench               tt    ss_hot  ff_cold  fs_cold  sf_hot
-==================  ====  ======  =======  =======  ======
-``column_read``     42 s  63 s    90 s     65 s     39 s
-``column_write``    18 s  23 s    32 s     22 s     15 s
-``column_powerup``  22 s  40 s    41 s     33 s     17 s
-==================  ====  ======  =======  =======  ======
-
-The fifteen runs take about 560 s of one core, so the column rows alone need about 4.7 minutes on
-the two cores of the smallest CI machine, against the 3 minutes of the CI budget.
+The run times of the column benches in the sign-off, and their share of the CI budget, are in the
+Run time document.

@@ -8,7 +8,7 @@ array with Differential Write Back Scheme" (section II d). A latch sense amplifi
 pair through two pfet read switches, write buffers force the latch to the input data in a selected
 write, and write-back drivers return the latch data to the WBL pair, so that every cell of the row
 is rewritten with its own data or with DIN. The slice has no timer of its own. Its phases (PRE_B,
-RSE, SAE, WE, WBE and OLE) are inputs, and the column's timer will drive them.
+RSE, SAE, WE, WBE and OLE) are inputs, driven by the timer of the 16-row column.
 
 Ports
 -----
@@ -169,8 +169,8 @@ one device 20 % narrow (the deliberate fault) still has a model.
 Sizing
 ------
 
-``flux_octet.hand.sa`` holds the hand model of the offset and the sizing that ``make size`` will
-call for the ``[drwb_sa]`` table. The offset is referred to the RBL pair, and its sigma is the root
+``flux_octet.hand.sa`` holds the hand model of the offset and the sizing that ``make size``
+writes into the ``[drwb_sa]`` table of ``design/sizes.toml``. The offset is referred to the RBL pair, and its sigma is the root
 sum of squares of the Pelgrom threshold sigma of each device (3.356 mV um over sqrt(WL) times the
 kit's size factors for nfets, 5.856 mV um over sqrt(WL) for pfets, each finger drawn on its own)
 times the device's sensitivity:
@@ -305,38 +305,43 @@ through OI0 on IN, while its twin on INB stays off.
 Results
 -------
 
-The figures below come from the slice's schematic with the sizes above, at commit f78e481 with
-the slice's files not yet committed. The schematic was written from those sizes, because
-``design/sizes.toml`` has no ``[drwb_sa]`` table yet.
+The figures below come from ``signoff run signoff/z8t.toml -j 5`` at commit ce4862d, on the slice
+extracted from its layout (C only).
 
-``signoff sim signoff/z8t.toml sa_offset --schematic --corner tt`` (40 samples at tt) and
-``signoff sim signoff/z8t.toml sa_offset sa_kickback sa_output --schematic --corner
-tt,ss_hot,ff_cold,fs_cold,sf_hot --samples 0`` gave:
-
-======================================  ===============  =============================================
+======================================  ===============  ==============================================
 row (figure)                            bound            result
-======================================  ===============  =============================================
-sa_offset_sigma (``offset_mv``)         at most 15 mV    7.18 mV over 40 samples at tt
-sa_offset_systematic (``offset_mv``)    -5 to 5 mV       -0.085 mV at fs_cold, worst of 5 corners
-kickback (``kick_mv``)                  measured         1.02 mV at sf_hot, below 0.002 mV elsewhere
-sa_output_delay (``sae_dout_ns``)       measured         1.329 ns at ss_hot, 1.990 ns at fs_cold
-======================================  ===============  =============================================
+======================================  ===============  ==============================================
+sa_offset_sigma (``offset_mv``)         at most 15 mV    8.11 mV over 40 samples at tt
+sa_offset_systematic (``offset_mv``)    -5 to 5 mV       0.122 mV at ss_hot, worst of 5 corners
+kickback (``kick_mv``)                  measured         0.203 mV at ff_cold, at most 0.124 mV elsewhere
+sa_output_delay (``sae_dout_ns``)       measured         3.711 ns at fs_cold
+======================================  ===============  ==============================================
 
-The SAE-to-DOUT delay per corner is 0.454 ns at tt, 1.329 ns at ss_hot, 0.333 ns at ff_cold,
-1.990 ns at fs_cold and 0.400 ns at sf_hot. At fs_cold the high latch node is restored slowly,
-because the latch pfets (L 0.5 um) are close to their threshold at 1.2 V and -40 C, so the read
-of 0 there is slower than the read of 1.
+=========  =============  ============  =================
+corner     offset (mV)    kick (mV)     SAE to DOUT (ns)
+=========  =============  ============  =================
+tt         -0.064         0.028         0.834
+ss_hot     0.122          0.015         2.475
+ff_cold    -0.068         0.203         0.600
+fs_cold    0.121          0.016         3.711
+sf_hot     -0.067         0.124         0.748
+=========  =============  ============  =================
 
-Without mismatch the latch decides on the systematic offset alone, within tens of uV, so it stays
-near its metastable point while the read switches are still on and the kickback is tiny. At
-sf_hot it resolved within the overlap and pulled one bitline by 1.02 mV. A lopsided latch
-resolves at once and kicks harder (section Deliberate fault).
+On the schematic the same benches gave 7.18 mV of sigma, -0.085 mV of offset at worst and 1.33 ns
+(ss_hot) and 1.99 ns (fs_cold) from SAE to DOUT (commit f78e481 with the slice's files not yet
+committed). The extracted latch nodes carry about 15 fF of wiring each, which slows the latch and
+the output path at 1.2 V. Two drivers were widened after the first extraction for that reason
+(roles drive_n and drive_p): RS_B, which runs beside IN and INB the length of the latch, fell so
+slowly at ss_hot that the read switches were still half off when SAE rose, and a read with 50 mV at
+SAE returned the wrong data at ss_hot and fs_cold. XB, which drives the keeper and the tri-state
+output, was slow at fs_cold, and the DOUT pull-down was widened (out_n) for the same corner. The
+SAE-to-DOUT delay of 3.7 ns at fs_cold is the slowest part of a read at 1.2 V.
 
-``python3 -m flux_octet.corners corners --block drwb_sa --sizes tests/cases/drwb_sa_sizes.toml``
-(the corner study of ``make corners``, at commit 3a2edfa) ran the three testbenches at all 45
-points of the full grid. The offset without mismatch stayed within 0.1 mV of zero everywhere. The
-kickback was largest at ff, 1.95 V, 125 C (9.9 mV), where the latch is fastest, and the
-SAE-to-DOUT delay was longest at sf, 1.2 V, -40 C (2.494 ns).
+The latch regenerates weakly at 1.2 V and -40 C, because the input pair and the latch pfets are both
+near their thresholds when the nodes sit at mid-supply. In the first extraction, before the layout
+was made symmetric in coupling, the offset at fs_cold moved by about 620 mV for each fF of static
+imbalance between IN and INB, and the systematic offset was 487 mV. The symmetric layout and the
+faster RS_B brought it to 0.12 mV, but the margin of the design rests on that symmetry.
 
 Monte Carlo
 -----------
@@ -368,8 +373,8 @@ IN and INB capacitance
 ``python3 -m flux_octet.capbalance build/extracted/drwb_sa.spice`` sums the capacitance from IN
 and from INB to every other net in the C-only extraction of ``signoff extract signoff/z8t.toml
 drwb_sa`` (a capacitor between IN and INB counts for both) and fails above 0.2 fF of difference.
-On the drawn slice IN carries 15.121 fF and INB 15.119 fF, and each net couples to both within
-0.019 fF:
+At commit ce4862d IN carries 15.122 fF and INB 15.118 fF (a difference of 0.004 fF), and every
+net that is not one of a mirror pair couples to both within 0.019 fF (DINB):
 
 ==========  ==========  ===========
 net         to IN (fF)  to INB (fF)
@@ -379,11 +384,14 @@ tail        0.816       0.815
 PRE_B       1.103       1.102
 RS_B        1.582       1.582
 WBE         0.531       0.532
-OLE         0.179       0.170
-VDD         3.077       3.089
-VSS         4.283       4.293
+OLE         0.181       0.170
+VDD         3.077       3.090
+VSS         4.285       4.295
 IN to INB   2.400       2.400
 ==========  ==========  ===========
+
+One node's sum was compared with a hand count of its capacitors in a small committed netlist
+(``tests/cases``), and the check's failure cases are in ``tests/test_capbalance.py``.
 
 The check reads capacitor lines as Magic writes them (``C12 IN VSS 1.2e-16``, or with suffixes
 such as ``0.31f``), joins continuation lines, matches net names without regard to case, and fails
@@ -430,8 +438,10 @@ fs_cold    -4.9                       2.65
 sf_hot     -40.6                      8.75
 =========  =========================  ===============
 
-The row fails at four of the five corners, so the fault is caught. The sigma over 40 samples at tt
+The row fails at four of the five corners, so the fault is caught. On the extracted slice, in the
+sign-off run at commit ce4862d, the fault gave -23.1 to -69.3 mV at the five corners (-69.3 mV at
+sf_hot), so sa_offset_systematic fails at every corner. The sigma over 40 samples at tt
 moved only from 7.18 to 7.64 mV (hand 7.33 to 8.07 mV), so the sigma row alone could not catch it.
 The offset is smallest at 1.2 V, where the pair runs near threshold and a width error maps to a few
-thermal voltages instead of half an overdrive. The patch and its ``[[fault]]`` entry follow the
-``[drwb_sa]`` table in ``design/sizes.toml``.
+thermal voltages instead of half an overdrive. The patch (``tests/faults/sa_narrow_input.patch``) changes the latch_n0 width in
+``design/sizes.toml``, and its ``[[fault]]`` entry rebuilds the netlists and layouts.

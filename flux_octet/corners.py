@@ -2,13 +2,15 @@
 
 import argparse
 import hashlib
+import json
 import math
 import re
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +30,7 @@ from .spice import env, runner
 EXTRACTED = BUILD / "extracted" / f"{cell.NAME}.spice"
 REPORTS = ROOT / "doc" / "reports"
 EXTRACT_COMMAND = f"signoff extract signoff/z8t.toml {cell.NAME}"
+SIGNOFF_CONFIG = ROOT / "signoff" / "z8t.toml"
 PORTS = {cell.NAME: cell.PORTS, sa.NAME: sa.PORTS}
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
@@ -70,12 +73,15 @@ class Figure:
     worse: str
     unit: str
     row: str | None = None
+    places: int | None = None
 
     @property
     def key(self) -> str:
         return f"{self.bench}.{self.name}"
 
     def text(self, value: float) -> str:
+        if self.places is not None:
+            return f"{value:.{self.places}f}"
         if self.unit == "mV":
             return f"{value:.1f}"
         if self.unit == "nA":
@@ -99,10 +105,15 @@ SA_SAMPLES = 1000
 SA_CORNERS = ("tt", "ss_hot")
 SA_GRID_BENCHES = ("sa_offset", "sa_kickback", "sa_output")
 SA_FIGURES = (
-    Figure("sa_offset", "offset_mv", MAGNITUDE, "mV", "sa_offset_systematic"),
-    Figure("sa_kickback", "kick_mv", HIGH, "mV", "kickback"),
-    Figure("sa_output", "sae_dout_ns", HIGH, "ns"),
+    Figure("sa_offset", "offset_mv", MAGNITUDE, "mV", "sa_offset_systematic", 2),
+    Figure("sa_kickback", "kick_mv", HIGH, "mV", "kickback", 3),
+    Figure("sa_output", "sae_dout_ns", HIGH, "ns", "sa_output_delay"),
 )
+SA_EXTRACT_COMMAND = f"signoff extract signoff/z8t.toml {sa.NAME}"
+SLICE_RUNS = runner.RUNS / "studies" / "slice"
+# RBL differential at the two SAE edges of sa_output, in V; the deck measures both before it
+# judges DOUT, so they are printed where the delay is not
+SA_SENSED = (("sensed_one", "RBL pair, read 1 (mV)"), ("sensed_two", "RBL pair, read 0 (mV)"))
 # signoff judges the offset sigma over this many seeds
 SA_SIGNOFF_SEEDS = 40
 # a gate source of this size stands for a threshold shift of the opposite sign
@@ -136,7 +147,8 @@ DECK_EDGES = {
                      "PRE_B falls, precharge on": "t_pre_zero"},
 }
 EDGE_TOLERANCE_NS = 0.002
-NOT_MEASURED = re.compile(r"\bnot (measured|timed)\b")
+# how a deck says why it printed no figure
+DECK_REASON = re.compile(r"\b(not (measured|timed)|did not settle|gave no flip)\b")
 MEASURE_FAILED = re.compile(r"^\s*meas\s+\w+\s+(\w+)\s.*\bfailed!\s*$", re.IGNORECASE)
 # what ngspice says next about a failed measurement, and about a line that uses its result
 MEASURE_INTERVAL = re.compile(r"^\s*Error: measure\s+(\w+)\s.*out of interval\s*$")
@@ -260,7 +272,7 @@ class ColumnRun:
 
     @property
     def missing(self) -> list:
-        return [name for name in benches.bench(self.bench).figures if name not in self.figures]
+        return left_out(self.bench, self.figures)
 
 
 @dataclass(frozen=True)
@@ -269,6 +281,34 @@ class ColumnStudy:
     bench: str
     times: dict
     runs: list
+
+
+@dataclass(frozen=True)
+class BenchRun:
+    """One run of a bench at one point: its own figures, everything the deck printed, and the
+    deck's reason for any figure it left out."""
+    bench: str
+    point: object
+    figures: dict
+    reason: str = ""
+    printed: dict = field(default_factory=dict)
+
+    @property
+    def missing(self) -> list:
+        return left_out(self.bench, self.figures)
+
+
+@dataclass(frozen=True)
+class SliceStudy:
+    """Grid runs of the slice's benches, every one on the same staged copy of its netlist."""
+    runs: list
+    label: str
+    copy: Path
+    extracted: bool
+
+
+def left_out(bench: str, figures: dict) -> list:
+    return [name for name in benches.bench(bench).figures if name not in figures]
 
 
 # grid and inputs
@@ -330,6 +370,51 @@ def logical_lines(text: str) -> list:
         else:
             lines.append(line)
     return lines
+
+
+def toml_value(value) -> str:
+    """TOML text of a value as tomllib reads it: a string, number, boolean, list or table."""
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+    raise StudyError(f"{value!r} has no TOML form")
+
+
+def project_spec(limits: Path = specmod.LIMITS, config: Path = SIGNOFF_CONFIG):
+    """The locked rows followed by the project's own rows of the signoff configuration.
+
+    signoff reads the configuration with the locked file included, so rows such as
+    sa_output_delay live only there. They are written back as TOML and go through the same
+    parser as the locked rows.
+    """
+    limits, config = Path(limits), Path(config)
+    for path in (limits, config):
+        if not path.is_file():
+            raise StudyError(f"{path} not found")
+    try:
+        tables = tomllib.loads(config.read_text()).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"{config}: {error}") from None
+    if not isinstance(tables, list) or not all(isinstance(table, dict) for table in tables):
+        raise StudyError(f"{config}: spec is not a list of tables")
+    lines = []
+    for table in tables:
+        lines += ["", "[[spec]]"]
+        lines += [f"{key} = {toml_value(value)}" for key, value in table.items()]
+    spec = specmod.parse(limits.read_text() + "\n".join(lines) + "\n",
+                         f"{shown(limits)} with the rows of {shown(config)}")
+    names = [row.name for row in spec.rows]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise StudyError(f"{shown(config)} repeats the row(s) {', '.join(repeated)}")
+    return spec
 
 
 def git_state(root: Path = ROOT) -> tuple:
@@ -882,6 +967,131 @@ def by_point(points, figures, seeds=SEEDS) -> dict:
     return grouped
 
 
+# runs that may leave a figure out
+
+def deck_reason(log: str) -> str:
+    """The line in which a deck says why it printed no figure."""
+    for line in log.splitlines():
+        if DECK_REASON.search(line):
+            return line.strip()
+    return ""
+
+
+def deck_output(deck: str, folder: Path, includes, owed=None) -> tuple:
+    """(log, figures) of one ngspice run of a deck that may leave a figure out.
+
+    A column deck can ask for an edge that a failing column never makes, and a slice deck
+    measures a figure it cannot give on purpose, and ngspice then reports the measurement as
+    failed. That run is kept, so that its missing figure shows where the block stops. With
+    `owed`, only failed measurements of those figures are kept. Every other error fails the
+    study.
+    """
+    try:
+        result = runner.run_deck(deck, folder, (), includes=includes)
+    except runner.RunError as error:
+        path = Path(folder) / "run.out"
+        if "ngspice reported:" not in str(error) or not path.is_file():
+            raise
+        log = path.read_text()
+        if not measures_failed_alone(log, owed):
+            raise
+        return log, runner.parse_figures(log, (), Path(folder) / "deck.sp")
+    return result.log, result.figures
+
+
+def measures_failed_alone(log: str, owed=None) -> bool:
+    """True when every complaint in an ngspice log comes from a failed measurement, and with
+    `owed`, from one of those figures."""
+    complaints = [line for line in log.splitlines() if runner.ERROR.search(line)]
+    failed = {match.group(1).lower() for match in map(MEASURE_FAILED.match, complaints) if match}
+    if not failed:
+        return False
+    if owed is not None and not failed <= {name.lower() for name in owed}:
+        return False
+    for line in complaints:
+        if MEASURE_FAILED.match(line):
+            continue
+        interval = MEASURE_INTERVAL.match(line)
+        if interval and interval.group(1).lower() in failed:
+            continue
+        used = MEASURE_USED.match(line)
+        if used and failed & set(re.findall(r"\w+", used.group(1).lower())):
+            continue
+        return False
+    return True
+
+
+def bench_output(name: str, deck: str, folder: Path, includes, owed=None) -> tuple:
+    """(the bench's figures, everything printed, the deck's reason for a figure left out, wall
+    time in s) of one run."""
+    chosen = benches.bench(name)
+    start = time.perf_counter()
+    log, printed = deck_output(deck, folder, includes, owed)
+    seconds = time.perf_counter() - start
+    figures = {figure: value_of(printed, figure, Path(folder) / "deck.sp")
+               for figure in chosen.figures if figure in printed}
+    complete = len(figures) == len(chosen.figures)
+    reason = "" if complete else deck_reason(log) or "the deck printed no reason"
+    return figures, printed, reason, seconds
+
+
+def run_stops(run, rows, figures) -> list:
+    """(point, finding, the deck's reason) for each figure that a run left out and each that
+    lies past the bound of one of `rows`."""
+    stops = [(run.point, f"no {name}", run.reason) for name in run.missing]
+    for row in rows:
+        if row.measure not in run.figures:
+            continue
+        value = value_of(run.figures, row.measure, run.point.label)
+        if not row.holds(value):
+            unit = f" {row.unit}" if row.unit else ""
+            text = [figure.text(value) for figure in figures
+                    if figure.bench == run.bench and figure.name == row.measure]
+            # a rounded value that looks within the bound is shown in full
+            shown_value = text[0] if text and not row.holds(float(text[0])) else f"{value:g}"
+            stops.append((run.point, f"{row.measure} is {shown_value}{unit} against "
+                          f"{bound_text(row)} ({row.name})", ""))
+    return stops
+
+
+def stop_sentence(stops, block: str = "column") -> str:
+    if not stops:
+        return f"The {block} works at every point of the grid."
+    places = list(dict.fromkeys(point.label for point, _, _ in stops))
+    return (f"The {block} stops working at {len(places)} of the {len(grid())} points: "
+            f"{listing(places)}.")
+
+
+def worst_records(spec, figures, runs) -> list:
+    """The worst of each figure at each supply over the runs that gave it, with its row's bound
+    and verdict. Runs without the figure are counted, and a row that misses its figure at a
+    point where it is judged is not met."""
+    records = []
+    for figure in figures:
+        row = row_of(spec, figure)
+        judged = judged_points(spec, row)
+        for vdd in SUPPLIES:
+            mine = [run for run in runs if run.bench == figure.bench and run.point.vdd == vdd]
+            at_supply = [(run.point, run.figures) for run in mine if figure.name in run.figures]
+            lost = [run.point for run in mine if figure.name not in run.figures]
+            if not at_supply:
+                records.append({"figure": figure.key, "VDD (V)": f"{vdd:g}", "worst": "none",
+                                "point": "every point", "bound": bound_text(row),
+                                "verdict": "no figure"})
+                continue
+            value, place = worst_place(at_supply, figure)
+            state = verdict(spec, row, at_supply, figure)
+            if lost:
+                points = "point" if len(lost) == 1 else "points"
+                missed = any((point.process, point.vdd, point.temp) in judged for point in lost)
+                state = (f"no figure at {len(lost)} {points}"
+                         + (", not met" if missed else f", {state}" if state else ""))
+            records.append({"figure": figure.key, "VDD (V)": f"{vdd:g}",
+                            "worst": figure.text(value), "point": place,
+                            "bound": bound_text(row), "verdict": state})
+    return records
+
+
 # the SA slice
 
 def sa_points(spec) -> list:
@@ -1085,48 +1295,189 @@ def sa_mc_text(spec, study: SaMonteCarlo, info: RunInfo) -> str:
     return "\n".join(out).rstrip("\n") + "\n"
 
 
-def sa_corners_text(spec, results: dict, info: RunInfo, label: str) -> str:
-    """Page for the SA slice over the full grid; `results` maps a bench to (point, figures)."""
+def slice_copy(source: Source) -> Path:
+    """One staged copy of the slice's netlist for every run of a study, so that a new
+    extraction cannot change the study half way."""
+    try:
+        return benches.stage_netlist(sa.NAME, source.sizes, source.path)
+    except (SizeError, runner.RunError) as error:
+        raise StudyError(str(error)) from None
+
+
+def run_slice(name: str, point, copy: Path) -> BenchRun:
+    """One run of a slice bench at one point.
+
+    A figure that the deck leaves out, with or without a failed measurement of that figure,
+    is a failure of the slice and is kept with the deck's reason. Any other ngspice error or
+    a garbled figure fails the study.
+    """
+    try:
+        chosen = benches.bench(name)
+    except KeyError as error:
+        raise StudyError(str(error)) from None
+    if chosen.block != sa.NAME:
+        raise StudyError(f"{name} is not a testbench of {sa.NAME}")
+    deck = runner.corner_header(benches.render(name, ""), point.process, point.vdd, point.temp)
+    where = f"{point.process}_{point.vdd:g}V_{point.temp:g}C"
+    folder = SLICE_RUNS / name / f"{where}_{Path(copy).parent.name}"
+    figures, printed, reason, _ = bench_output(name, deck, folder, (copy,), chosen.figures)
+    return BenchRun(name, point, figures, reason, printed)
+
+
+def run_slice_study(source: Source, workers: int, points=None) -> SliceStudy:
+    check_benches(SA_GRID_BENCHES)
+    copy = slice_copy(source)
+    points = grid() if points is None else list(points)
+    jobs = [(name, point) for point in points for name in SA_GRID_BENCHES]
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(run_slice, name, point, copy) for name, point in jobs]
+        try:
+            runs = [future.result() for future in futures]
+        except BaseException:
+            # drop the queued runs, because the study has already failed
+            pool.shutdown(cancel_futures=True)
+            raise
+    label = (f"the extracted ``{sa.NAME}`` ({shown(source.path)})" if source.path is not None
+             else source.label)
+    return SliceStudy(runs, label, copy, source.path is not None)
+
+
+def slice_stops(spec, runs) -> list:
+    """(point, finding, the deck's reason) wherever the slice stops working: a figure left out,
+    or a figure past the bound of a binding row, which is applied at every point."""
+    rows = binding_rows(spec, sa.NAME)
+    order = {name: index for index, name in enumerate(SA_GRID_BENCHES)}
+    places = {(point.process, point.vdd, point.temp): index for index, point in enumerate(grid())}
+    ranked = sorted(runs, key=lambda run: (places.get((run.point.process, run.point.vdd,
+                                                       run.point.temp), len(places)),
+                                           order.get(run.bench, len(order))))
+    stops = []
+    for run in ranked:
+        stops += run_stops(run, [row for row in rows if row.bench == run.bench], SA_FIGURES)
+    return stops
+
+
+def sa_corners_text(spec, study: SliceStudy, info: RunInfo) -> str:
+    """Page for the SA slice over the full grid, with the points where it stops working."""
+    runs = list(study.runs)
+    wanted = {(point.process, point.vdd, point.temp) for point in grid()}
+    by_run = {}
     for name in SA_GRID_BENCHES:
-        if name not in results or not results[name]:
+        found = [(run.point.process, run.point.vdd, run.point.temp) for run in runs
+                 if run.bench == name]
+        if not found:
             raise StudyError(f"no runs of {name} to report")
+        if len(found) != len(set(found)) or set(found) != wanted:
+            raise StudyError(f"{len(found)} runs of {name} do not cover the {len(wanted)} points "
+                             "of the grid once each")
+    for run in runs:
+        if run.bench not in SA_GRID_BENCHES:
+            raise StudyError(f"{run.bench} is not a testbench of this study")
+        by_run[(run.bench, run.point.process, run.point.vdd, run.point.temp)] = run
+    corner_names = {(corner.process, corner.vdd, corner.temp): corner.name
+                    for corner in spec.corners}
+    stops = slice_stops(spec, runs)
+    copy = Path(study.copy)
 
     out = [".. generated by flux_octet.corners (make corners, python3 -m flux_octet.corners "
            "corners --block drwb_sa); do not edit by hand", ""]
     out += rst.title("SA corners")
-    out += [f"The testbenches sa_offset, sa_kickback and sa_output ran on {label} at every point "
-            "of the full grid, without mismatch. " + info.sentence("the slice"), ""]
-    out += rst.title("Worst figures", "-")
-    out += ["Every figure is given at its worst point for each supply. The offset's worst is the "
-            "value farthest from zero. The systematic offset is judged at the corners of the "
-            "specification, the kickback is measured without a bound, and the SAE-to-DOUT delay "
-            "has no row in the specification.", ""]
-    rows = []
+    out += [f"The testbenches sa_offset, sa_kickback and sa_output ran on {study.label} at every "
+            "point of the full grid: processes tt, ss, ff, sf and fs, temperatures -40, 27 and "
+            "125 C, and supplies 1.2, 1.8 and 1.95 V, all without mismatch. Every run included "
+            f"the same copy of the netlist (``{copy.parent.name}/{copy.name}`` under the run "
+            "folder's ``netlists`` folder, named by a hash of its text)."
+            + (f" The extraction was written by ``{SA_EXTRACT_COMMAND}``." if study.extracted
+               else "")
+            + " " + info.sentence("the slice"), ""]
+
+    out += rst.title("Rows", "-")
+    out += ["The rows below judge the figures of these testbenches at the corners of the "
+            "specification, and their verdicts are taken there. The bound of "
+            "sa_offset_systematic is also applied at every other point of the grid, to find "
+            "where the slice stops working. The offset sigma row takes mismatch and belongs to "
+            "the SA offset Monte Carlo.", ""]
+    records = []
     for figure in SA_FIGURES:
         row = row_of(spec, figure)
-        for vdd in SUPPLIES:
-            at_supply = [(point, figures) for point, figures in results[figure.bench]
-                         if point.vdd == vdd]
-            if not at_supply:
-                raise StudyError(f"no runs of {figure.bench} at {vdd:g} V")
-            value, place = worst_place(at_supply, figure)
-            rows.append({"figure": figure.key, "VDD (V)": f"{vdd:g}", "worst": figure.text(value),
-                         "point": place, "bound": bound_text(row),
-                         "verdict": verdict(spec, row, at_supply, figure)})
-    out += table(pd.DataFrame(rows))
+        records.append({"row": row.name, "figure": row.figure, "bound": bound_text(row),
+                        "kind": "stretch" if row.stretch else "binding",
+                        "corners": listing([point.corner for point in spec.points(row.name)])})
+    out += table(pd.DataFrame(records))
+    out += [""]
+
+    out += rst.title("Figures", "-")
+    out += ["Every point has one run of each testbench, and a figure that its run did not give "
+            "reads none. The last two columns are the RBL differential at SAE in the two reads "
+            "of sa_output, as the magnitudes that the deck measures before it judges DOUT. The "
+            "deck scales its read current in a first run to give 50 mV in the read of 1, and "
+            "the read of 0 takes the same current.", ""]
+    flagged = {point.label for point, _, _ in stops}
+    records = []
+    for point in grid():
+        key = (point.process, point.vdd, point.temp)
+        record = {"point": point.label, "corner": corner_names.get(key, "")}
+        for figure in SA_FIGURES:
+            run = by_run[(figure.bench, *key)]
+            heading = f"{figure.name} ({figure.unit})"
+            record[heading] = (figure.text(run.figures[figure.name])
+                               if figure.name in run.figures else "none")
+        output = by_run[("sa_output", *key)]
+        for name, heading in SA_SENSED:
+            record[heading] = (f"{1000 * value_of(output.printed, name, point.label):.1f}"
+                               if name in output.printed else "none")
+        record["state"] = "stops" if point.label in flagged else "works"
+        records.append(record)
+    out += table(pd.DataFrame(records))
+    out += [""]
+
+    out += rst.title("Worst figures", "-")
+    out += ["Every figure is given at its worst point for each supply, and the offset's worst is "
+            "the value farthest from zero. The verdict is taken at the points where the "
+            "specification judges the row, and the other points are for information.", ""]
+    out += table(pd.DataFrame(worst_records(spec, SA_FIGURES, runs)))
     out += ["", "Values are in mV except ``sae_dout_ns`` (ns).", ""]
 
     out += rst.title("Crossing points", "-")
-    rows = []
+    out += ["The process and temperature crossings of the flux-octet architecture (section "
+            "Corners) are ss at -40 C and ff at 125 C, both at 1.2 V.", ""]
+    records = []
     for crossing in crossing_points():
+        key = (crossing.process, crossing.vdd, crossing.temp)
         for figure in SA_FIGURES:
-            here = at_point(results[figure.bench], crossing)
-            value = value_of(here[1], figure.name, crossing.label)
             row = row_of(spec, figure)
-            rows.append({"point": crossing.label, "figure": figure.key,
-                         "value": figure.text(value), "bound": bound_text(row),
-                         "verdict": verdict(spec, row, [here], figure)})
-    out += table(pd.DataFrame(rows))
+            run = by_run[(figure.bench, *key)]
+            if figure.name in run.figures:
+                value = figure.text(run.figures[figure.name])
+                state = verdict(spec, row, [(run.point, run.figures)], figure)
+            else:
+                value, state = "none", "no figure"
+            records.append({"point": crossing.label, "figure": figure.key, "value": value,
+                            "bound": bound_text(row), "verdict": state})
+    out += table(pd.DataFrame(records))
+    out += [""]
+
+    out += rst.title("Where the slice stops working", "-")
+    out += ["A point stops the slice when one of its runs gives no figure, or when the offset "
+            "lies outside the bound of sa_offset_systematic.", ""]
+    if stops:
+        records = [{"point": point.label,
+                    "corner": corner_names.get((point.process, point.vdd, point.temp), ""),
+                    "finding": finding, "deck's message": reason}
+                   for point, finding, reason in stops]
+        out += table(pd.DataFrame(records))
+        out += ["", stop_sentence(stops, "slice"), ""]
+    else:
+        out += [stop_sentence(stops, "slice") + " Every run gave its figure, and every offset "
+                "lies within the bound.", ""]
+
+    out += rst.title("Not run", "-")
+    out += ["This study leaves out the following, which other runs cover:", "",
+            "- mismatch, which ``make mc`` runs (SA offset Monte Carlo),",
+            "- the crossing of ff devices with high R and C against ss devices with low R and C, "
+            "which ``make crossings`` runs (Crossings),",
+            "- the slice inside the column, driven by the column's own timer (Column corners).",
+            ""]
     return "\n".join(out).rstrip("\n") + "\n"
 
 
@@ -1176,14 +1527,6 @@ def column_netlists(cell_path: Path | None = None, slice_path: Path | None = Non
     return ColumnNetlists(tuple(staged), tuple(origins), not schematic)
 
 
-def deck_reason(log: str) -> str:
-    """The line in which a column deck says why it printed no figure."""
-    for line in log.splitlines():
-        if NOT_MEASURED.search(line):
-            return line.strip()
-    return ""
-
-
 def run_column(name: str, point, netlists: ColumnNetlists, tag: str = "",
                rc: str = runner.NOMINAL) -> ColumnRun:
     """One run of a column bench at one point, with the cycle it times read from its waveform.
@@ -1203,60 +1546,16 @@ def run_column(name: str, point, netlists: ColumnNetlists, tag: str = "",
     parts = [f"{point.process}_{point.vdd:g}V_{point.temp:g}C"]
     parts += [part for part in (tag, "" if rc == runner.NOMINAL else f"{rc}rc") if part]
     folder = COLUMN_RUNS / name / "_".join([*parts, netlists.digest])
-    start = time.perf_counter()
-    log, printed = deck_output(deck, folder, netlists.paths)
-    seconds = time.perf_counter() - start
-    figures = {figure: value_of(printed, figure, folder / "deck.sp")
-               for figure in chosen.figures if figure in printed}
+    figures, printed, reason, seconds = bench_output(name, deck, folder, netlists.paths)
     try:
         period = column_timing.period_s(chosen.values, point.vdd)
     except column_timing.TimingError as error:
         raise StudyError(f"{name}: {error}") from None
     complete = len(figures) == len(chosen.figures)
-    reason = "" if complete else deck_reason(log) or "the deck printed no reason"
     cycle = error_ns = None
     if waves:
         cycle, error_ns = cycle_end(name, folder / WAVES, printed, point.vdd, period, complete)
     return ColumnRun(name, point, figures, 1e9 * period, cycle, reason, seconds, error_ns)
-
-
-def deck_output(deck: str, folder: Path, includes) -> tuple:
-    """(log, figures) of one ngspice run of a column deck.
-
-    A column deck can ask for an edge that a failing column never makes, and ngspice then
-    reports the measurement as failed. That run is kept, so that its missing figure shows
-    where the column stops. Every other error fails the study.
-    """
-    try:
-        result = runner.run_deck(deck, folder, (), includes=includes)
-    except runner.RunError as error:
-        path = Path(folder) / "run.out"
-        if "ngspice reported:" not in str(error) or not path.is_file():
-            raise
-        log = path.read_text()
-        if not measures_failed_alone(log):
-            raise
-        return log, runner.parse_figures(log, (), Path(folder) / "deck.sp")
-    return result.log, result.figures
-
-
-def measures_failed_alone(log: str) -> bool:
-    """True when every complaint in an ngspice log comes from a failed measurement."""
-    complaints = [line for line in log.splitlines() if runner.ERROR.search(line)]
-    failed = {match.group(1).lower() for match in map(MEASURE_FAILED.match, complaints) if match}
-    if not failed:
-        return False
-    for line in complaints:
-        if MEASURE_FAILED.match(line):
-            continue
-        interval = MEASURE_INTERVAL.match(line)
-        if interval and interval.group(1).lower() in failed:
-            continue
-        used = MEASURE_USED.match(line)
-        if used and failed & set(re.findall(r"\w+", used.group(1).lower())):
-            continue
-        return False
-    return True
 
 
 def cycle_end(name: str, path: Path, printed: dict, vdd: float, period: float,
@@ -1365,31 +1664,11 @@ def column_stops(spec, runs) -> list:
     out, a figure past its row's bound, or a cycle that ends after its clock period."""
     stops = []
     for run in runs:
-        for name in run.missing:
-            stops.append((run.point, f"no {name}", run.reason))
-        for row in column_rows(spec, run.bench):
-            if row.measure not in run.figures:
-                continue
-            value = value_of(run.figures, row.measure, run.point.label)
-            if not row.holds(value):
-                unit = f" {row.unit}" if row.unit else ""
-                text = [figure.text(value) for figure in column_figures(run.bench)
-                        if figure.name == row.measure]
-                shown_value = text[0] if text else f"{value:g}"
-                stops.append((run.point, f"{row.measure} is {shown_value}{unit} against "
-                              f"{bound_text(row)} ({row.name})", ""))
+        stops += run_stops(run, column_rows(spec, run.bench), column_figures(run.bench))
         if run.cycle_ns is not None and run.cycle_ns > run.period_ns:
             stops.append((run.point, f"the cycle ends {run.cycle_ns:.3f} ns after its clock "
                           f"edge, past the {run.period_ns:g} ns period", ""))
     return stops
-
-
-def stop_sentence(stops) -> str:
-    if not stops:
-        return "The column works at every point of the grid."
-    places = list(dict.fromkeys(point.label for point, _, _ in stops))
-    return (f"The column stops working at {len(places)} of the {len(grid())} points: "
-            f"{listing(places)}.")
 
 
 def column_corners_text(spec, study: ColumnStudy, netlists: ColumnNetlists,
@@ -1511,27 +1790,7 @@ def column_corners_text(spec, study: ColumnStudy, netlists: ColumnNetlists,
     out += ["Every figure is given at its worst point for each supply. The verdict is taken at "
             "the points where the specification judges the row, and the other points are for "
             "information.", ""]
-    records = []
-    for figure in figures:
-        row = row_of(spec, figure)
-        for vdd in SUPPLIES:
-            at_supply = [(run.point, run.figures) for run in runs
-                         if run.point.vdd == vdd and figure.name in run.figures]
-            if not at_supply:
-                records.append({"figure": figure.key, "VDD (V)": f"{vdd:g}", "worst": "none",
-                                "point": "every point", "bound": bound_text(row),
-                                "verdict": "no figure"})
-                continue
-            value, place = worst_place(at_supply, figure)
-            state = verdict(spec, row, at_supply, figure)
-            lost = [run.point for run in runs if run.point.vdd == vdd and figure.name not in run.figures]
-            if lost:
-                points = "point" if len(lost) == 1 else "points"
-                state = f"no figure at {len(lost)} {points}" + (f", {state}" if state else "")
-            records.append({"figure": figure.key, "VDD (V)": f"{vdd:g}",
-                            "worst": figure.text(value), "point": place,
-                            "bound": bound_text(row), "verdict": state})
-    out += table(pd.DataFrame(records))
+    out += table(pd.DataFrame(worst_records(spec, figures, runs)))
     out += [""]
 
     if waves:
@@ -1644,9 +1903,10 @@ def main(argv=None) -> int:
         commit, dirty = git_state()
         start = time.monotonic()
         if slice_study and args.study == "corners":
-            results = run_grid(SA_GRID_BENCHES, source, workers)
-            runs = sum(len(samples) for samples in results.values())
-            command = "make corners"
+            spec = project_spec()
+            study = run_slice_study(source, workers)
+            runs = len(study.runs)
+            command = study_command(args, workers)
         elif slice_study:
             study = run_sa_mc(spec, source, workers, samples)
             runs = sa_mc_runs(study)
@@ -1662,7 +1922,7 @@ def main(argv=None) -> int:
         minutes = (time.monotonic() - start) / 60
         info = RunInfo(command, commit, dirty, runs, workers, minutes)
         if slice_study and args.study == "corners":
-            text = sa_corners_text(spec, results, info, source.label)
+            text = sa_corners_text(spec, study, info)
         elif slice_study:
             text = sa_mc_text(spec, study, info)
         elif args.study == "corners":
@@ -1682,17 +1942,22 @@ def main(argv=None) -> int:
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(text)
     print(f"wrote {report}")
+    if slice_study and args.study == "corners":
+        print(stop_sentence(slice_stops(spec, study.runs), "slice"))
     return 0
 
 
-def column_command(args, workers: int) -> str:
-    parts = ["python3 -m flux_octet.corners corners", f"--block {column.NAME}"]
+def study_command(args, workers: int) -> str:
+    """The module command that repeats a grid study with its own netlists."""
+    parts = [f"python3 -m flux_octet.corners {args.study}", f"--block {args.block}"]
     if args.netlist is not None:
         parts.append(f"--netlist {shown(args.netlist)}")
     if args.slice_netlist is not None:
         parts.append(f"--slice-netlist {shown(args.slice_netlist)}")
     if args.schematic:
         parts.append("--schematic")
+    if args.sizes is not None:
+        parts.append(f"--sizes {shown(args.sizes)}")
     parts.append(f"-j {workers}")
     return " ".join(parts)
 
@@ -1710,7 +1975,7 @@ def column_main(args, workers: int, report: Path) -> int:
         study = run_column_study(spec, netlists, workers)
         minutes = (time.monotonic() - start) / 60
         runs = len(study.runs) + sum(len(seconds) for seconds in study.times.values())
-        info = RunInfo(column_command(args, workers), commit, dirty, runs, workers, minutes)
+        info = RunInfo(study_command(args, workers), commit, dirty, runs, workers, minutes)
         text = column_corners_text(spec, study, netlists, info)
     except (StudyError, runner.RunError, specmod.SpecError, KitError) as error:
         print(f"{args.study}: {error}", file=sys.stderr)

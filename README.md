@@ -1,6 +1,6 @@
 # flux-octet
 
-flux-octet sizes, draws and characterises a zigzag 8T (Z8T) SRAM cell on SKY130 (`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` only). Sizes come from hand equations checked against ngspice, netlists and testbenches are rendered from Jinja2 templates, and the layout is drawn by generated Magic Tcl. The DRWB sense amplifier, the 16-row column and the 16x16 array follow in later releases; what is not built yet is listed in `signoff/pending`.
+flux-octet sizes, draws and characterises a zigzag 8T (Z8T) SRAM cell, its differential read and write-back sense amplifier (DRWB-SA) and a 16-row column on SKY130 (`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` only). Sizes come from hand equations refined against ngspice, netlists and testbenches are rendered from Jinja2 templates, and the layouts of the cell and the sense amplifier slice are drawn by generated Magic Tcl. The column's own layout and the 16x16 array follow in later releases; what is not built or not met yet is listed in `signoff/pending`.
 
 ## Setting up and running
 
@@ -13,7 +13,7 @@ make test
 
 `.ci/run` installs the system packages it needs and runs `make test`.
 
-Other targets: `make size` writes `design/sizes.toml` and the sizing report, and `make corners`, `make mc` and `make crossings` run the cell's own corner, Monte Carlo and crossing studies (outside CI) and write their reports under `doc/reports/`. `make mc SAMPLES=1000` takes seeds 1 to 1000 instead of the default 40. `make plots` draws the cell's figures into `doc/figures/`, and `make hand` compares the hand equations with the schematic testbenches over the full grid.
+Other targets: `make size` writes `design/sizes.toml` and the sizing report. `make corners`, `make mc` and `make crossings` run the own corner, Monte Carlo and crossing studies of the cell, the sense amplifier slice and the column (outside CI) and write their reports under `doc/reports/`. `make mc SAMPLES=1000` takes seeds 1 to 1000 for the cell instead of the default 40; the slice's offset always runs seeds 1 to 1000 (`SA_SAMPLES`). `make plots` draws the cell's figures into `doc/figures/`, and `make hand` compares the hand equations with the schematic testbenches over the full grid.
 
 ## Tools
 
