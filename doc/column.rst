@@ -246,12 +246,12 @@ runner at ss_hot and at fs_cold, the corner of least dv_sae, at commit ce4862d. 
 change reproduces signoff's figures exactly. The replica is unchanged, so SAE does not move, and
 neither read_access nor sense_margin fails, so the fault is not caught by either row.
 
-=======  ===================  ===================  ==================  ==================
-point    access, NR0 0.84 um  access, NR0 0.42 um  dv_sae, NR0 0.84   dv_sae, NR0 0.42
-=======  ===================  ===================  ==================  ==================
-ss_hot   1.2183 ns            1.2201 ns            399.0 mV            374.2 mV
-fs_cold  1.5270 ns            1.5307 ns            340.2 mV            316.2 mV
-=======  ===================  ===================  ==================  ==================
+========  ===================  ===================  ===================  ===================
+point     access, NR0 0.84 um  access, NR0 0.42 um  dv_sae, NR0 0.84 um  dv_sae, NR0 0.42 um
+========  ===================  ===================  ===================  ===================
+ss_hot    1.2183 ns            1.2201 ns            399.0 mV             374.2 mV
+fs_cold   1.5270 ns            1.5307 ns            340.2 mV             316.2 mV
+========  ===================  ===================  ===================  ===================
 
 Hand model
 ----------

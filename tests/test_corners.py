@@ -590,7 +590,7 @@ def test_sa_mc_page(limits):
     assert tt[0].rstrip().endswith("met") and not tt[0].rstrip().endswith("not met")
     ss = [line for line in lines if line.startswith("ss_hot/1.2V/125C") and "information" in line]
     assert len(ss) == 1
-    assert "The hand sigma is 7.33 mV against 6.00 mV" in text and "which is within" in text
+    assert "The hand sigma is 7.31 mV against 6.00 mV" in text and "which is within" in text
     assert " 0.930 " in text and "+2 %" in text and "-8 %" in text
 
 

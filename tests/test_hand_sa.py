@@ -28,14 +28,14 @@ def test_sizing_takes_the_fewest_fingers_that_meet_the_target():
 
 
 def test_hand_sigma_by_hand():
-    # pair: 2 fingers of 1.0/0.5 um each side; switches 1.0/0.15 um over 1.989 um2 of gates on IN
+    # pair: 2 fingers of 1.0/0.5 um each side; switches 1.0/0.15 um over 2.052 um2 of gates on IN
     factor = (0.008 * 8 / 0.5 + 0.992) * (0.035 * 7 / 1.0 + 0.965) * (0.001 * 56 / 0.5 + 0.999)
     nfet = 3.356 / math.sqrt(0.5) * factor / math.sqrt(2)
-    switch = 5.856 / math.sqrt(0.15) * 0.15 / 1.989
+    switch = 5.856 / math.sqrt(0.15) * 0.15 / 2.052
     expected = math.sqrt(2 * nfet ** 2 + 2 * switch ** 2)
-    assert hand.gate_area_um2(DEVELOPMENT) == pytest.approx(1.989)
+    assert hand.gate_area_um2(DEVELOPMENT) == pytest.approx(2.052)
     assert hand.offset(DEVELOPMENT).sigma_mv == pytest.approx(expected, rel=1e-9)
-    assert hand.offset(DEVELOPMENT).sigma_mv == pytest.approx(7.33, abs=0.01)
+    assert hand.offset(DEVELOPMENT).sigma_mv == pytest.approx(7.31, abs=0.01)
 
 
 def test_terms_and_sensitivities():

@@ -19,13 +19,15 @@ PAIR_FINGER_UM = 1.0
 PAIR_LENGTH_UM = 0.5
 MAX_FINGERS = 8
 
-# roles that carry no offset term, sized for their own jobs
+# roles that carry no offset term, sized for their own jobs; at 1.2 V and -40 C the pfets
+# hardly conduct, so the precharge must refill about 35 fF of extracted latch node in 1 ns and
+# the logic pfets must force the latch before SAE in a write
 FIXED = {
-    "pre": Size(0.84, MIN_L_UM, 1),
+    "pre": Size(1.68, MIN_L_UM, 1),
     "write": Size(1.0, MIN_L_UM, 1),
     "writeback": Size(1.0, MIN_L_UM, 2),
     "logic_n": Size(MIN_W_UM, MIN_L_UM, 1),
-    "logic_p": Size(0.84, MIN_L_UM, 1),
+    "logic_p": Size(1.26, MIN_L_UM, 1),
     "keeper": Size(MIN_W_UM, 0.5, 1),
     "out_n": Size(1.26, MIN_L_UM, 1),
     "out_p": Size(0.84, MIN_L_UM, 2),
