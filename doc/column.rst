@@ -123,42 +123,43 @@ Timing
 
 The edges below are the first read of ``column_read`` (row 15, every cell storing 1) and the
 second cycle of ``column_write`` (row 0 with SEL low), in ns after the clock edge, on the schematic.
-They were made by ``python3 -m flux_octet.column_timing tt ss_hot`` at commit ce4862d.
+They were made by ``python3 -m flux_octet.column_timing tt ss_hot`` at commit 0d25e2a.
 
 ==============================  =======  ===========
 read                            tt (ns)  ss_hot (ns)
 ==============================  =======  ===========
-PRE_B rises, precharge off      0.262    0.665
-RWL15 falls                     0.528    1.433
-replica bitline at VDD/2        0.549    1.494
-SAE rises                       0.663    1.798
-RSE falls, read switches off    0.705    1.922
-OLE rises                       0.728    1.992
-DOUT crosses VDD/2              0.940    2.577
-RWL15 rises                     1.110    2.939
-OLE falls                       1.266    3.374
-PRE_B falls, precharge on       1.316    3.524
+PRE_B rises, precharge off      0.280    0.701
+RWL15 falls                     0.528    1.432
+replica bitline at VDD/2        0.550    1.495
+SAE rises                       0.663    1.800
+RSE falls, read switches off    0.705    1.923
+OLE rises                       0.733    1.999
+DOUT crosses VDD/2              0.937    2.538
+RWL15 rises                     1.109    2.940
+OLE falls                       1.268    3.382
+PRE_B falls, precharge on       1.334    3.572
 ==============================  =======  ===========
 
 ==============================  =======  ===========
 write, SEL low                  tt (ns)  ss_hot (ns)
 ==============================  =======  ===========
-PRE_B rises, precharge off      0.262    0.665
-RWL0 falls                      0.528    1.431
-SAE rises                       0.662    1.791
-WBE rises                       0.750    2.072
-WBL at 10 % of VDD              0.838    2.389
-WWL0 rises                      1.113    3.146
-replica WWL rises               1.177    3.295
-WWL0 below 10 % of VDD          1.587    4.371
-PRE_B falls, precharge on       2.178    5.977
-RWL0 rises                      2.316    6.295
+PRE_B rises, precharge off      0.280    0.701
+RWL0 falls                      0.527    1.431
+SAE rises                       0.662    1.792
+WBE rises                       0.750    2.074
+WBL at 10 % of VDD              0.836    2.361
+WWL0 rises                      1.115    3.152
+replica WWL rises               1.179    3.300
+WWL0 below 10 % of VDD          1.588    4.378
+PRE_B falls, precharge on       2.198    6.028
+RWL0 rises                      2.315    6.297
 ==============================  =======  ===========
 
 In a write, WWL closes before precharge restarts and RWL returns after that. In a read, RWL
 returns before precharge restarts. The clock period must cover a write cycle and the reopening of
 the input latches. The benches use 12 ns at 1.2 V and 5 ns at 1.8 and 1.95 V. At 1.2 V the column
-is slowest at ss and -40 C, where the write cycle takes about 9.3 ns.
+is slowest at ss and -40 C, where the write cycle ends 10.07 ns after the clock edge (report Column
+corners).
 
 Power-up and RESET
 ~~~~~~~~~~~~~~~~~~
@@ -209,48 +210,51 @@ are tests.
 Results
 -------
 
-The figures come from ``signoff run signoff/z8t.toml -j 5`` at commit ce4862d, on the schematic
+The figures come from ``signoff run signoff/z8t.toml -j 2`` at commit 0d25e2a, on the schematic
 (signoff's ``/schematic`` items, with the cell and slice schematics). The rows themselves stay
 pending until the column is drawn.
 
 ================  ==============  ========  ========  ========  ========  ========
 row               bound           tt        ss_hot    ff_cold   fs_cold   sf_hot
 ================  ==============  ========  ========  ========  ========  ========
-read_access       at most 3 ns    .         1.218 ns  .         .         .
-sense_margin      at least 50 mV  574.0 mV  399.0 mV  528.6 mV  340.2 mV  564.7 mV
-writeback_slack   at least 0 ns   0.275 ns  0.757 ns  0.190 ns  0.741 ns  0.243 ns
-writeback_close   at least 0 ns   0.591 ns  1.606 ns  0.441 ns  1.671 ns  0.548 ns
+read_access       at most 3 ns    .         1.198 ns  .         .         .
+sense_margin      at least 50 mV  625.0 mV  429.0 mV  651.5 mV  371.6 mV  595.2 mV
+writeback_slack   at least 0 ns   0.279 ns  0.791 ns  0.193 ns  0.803 ns  0.252 ns
+writeback_close   at least 0 ns   0.609 ns  1.650 ns  0.459 ns  1.712 ns  0.562 ns
 powerup_recovery  0               0         0         0         0         0
 ================  ==============  ========  ========  ========  ========  ========
 
-read_access is judged at ss_hot only. The access at the other corners is 0.411 ns (tt), 0.295 ns
-(ff_cold), 1.527 ns (fs_cold) and 0.375 ns (sf_hot).
+read_access is judged at ss_hot only. The access at the other corners is 0.409 ns (tt), 0.302 ns
+(ff_cold), 1.436 ns (fs_cold) and 0.374 ns (sf_hot).
 
 For comparison only, the reference paper gives a read time of 0.8 ns for its Z8T array
 ("Design of Low Power Zigzag 8T SRAM array with Differential Write Back Scheme", Table 3), in
-another process. The column reads in 0.41 ns at tt, 1.8 V and 1.22 ns at ss, 1.2 V, 125 C.
+another process. The column reads in 0.41 ns at tt, 1.8 V and 1.20 ns at ss, 1.2 V, 125 C.
 
 ``make corners`` runs the column's shortest bench, column_write, over the 45-point grid with the
 extracted cell and slice (report Column corners), and ``make crossings`` runs it at the crossings
-(report Crossings). On the schematic the column works everywhere. With the extracted slice the
-read path is slower, because IN and INB carry about 15 fF of wiring each: an earlier drawing of the
-slice gave 2.59 ns of access and 104 mV of sense margin at ss_hot, and one grid point (sf, 1.2 V,
--40 C) read a 1 as 0. The report Column corners gives the figures of the current slice.
+(report Crossings). On the schematic the column works everywhere. With the extracted cell and
+slice of commit 0d25e2a it works at all 45 points and at the crossings. The read path is slower
+with the extracted slice, because IN and INB carry about 16 fF of wiring each: an earlier drawing
+of the slice gave 2.59 ns of access and 104 mV of sense margin at ss_hot. With the precharge and
+logic pfets of the slice at 0.84 um (commit 21658c3), the half-selected write failed at ss and sf,
+1.2 V, -40 C, because the write path did not force the latch before SAE and the write-back driver
+left WBLB high when WWL opened. The SA description (section Results) gives the cause and the fix.
 
 NR0 halved
 ~~~~~~~~~~
 
 NR0 of the read cell (row 15) was halved to 0.42 um in a copy of the column netlist, in which row 15
 uses a second cell subcircuit with that NR0, and the column_read deck was run through the project's
-runner at ss_hot and at fs_cold, the corner of least dv_sae, at commit ce4862d. The run without the
+runner at ss_hot and at fs_cold, the corner of least dv_sae, at commit 0d25e2a. The run without the
 change reproduces signoff's figures exactly. The replica is unchanged, so SAE does not move, and
 neither read_access nor sense_margin fails, so the fault is not caught by either row.
 
 ========  ===================  ===================  ===================  ===================
 point     access, NR0 0.84 um  access, NR0 0.42 um  dv_sae, NR0 0.84 um  dv_sae, NR0 0.42 um
 ========  ===================  ===================  ===================  ===================
-ss_hot    1.2183 ns            1.2201 ns            399.0 mV             374.2 mV
-fs_cold   1.5270 ns            1.5307 ns            340.2 mV             316.2 mV
+ss_hot    1.1981 ns            1.1989 ns            429.0 mV             394.3 mV
+fs_cold   1.4358 ns            1.4386 ns            371.6 mV             340.9 mV
 ========  ===================  ===================  ===================  ===================
 
 Hand model
@@ -272,25 +276,26 @@ them at each point.
 * dv_sae is the smaller of dv_RBL and dv_IN.
 
 The access time must lie within 25 % and the differential within 40 % of ``column_read``, which
-catches a factor of 2 either way. ``python3 -m flux_octet.hand.column`` (commit ce4862d, extracted
+catches a factor of 2 either way. ``python3 -m flux_octet.hand.column`` (commit 0d25e2a, extracted
 cell) gave:
 
 ==================  ===========  ==============  ============  ==========  ===========  ===========  ============  ============
 point               I read (uA)  C bitline (fF)  C latch (fF)  stage (ps)  access hand  access sim   dv_sae hand   dv_sae sim
 ==================  ===========  ==============  ============  ==========  ===========  ===========  ============  ============
-tt, 1.8 V, 27 C     394.0        15.8            9.4           50          0.455 ns     0.411 ns     710 mV        574 mV
-ss, 1.2 V, 125 C    98.1         17.4            9.2           124         1.141 ns     1.218 ns     455 mV        399 mV
-ff, 1.95 V, -40 C   588.8        14.8            9.5           40          0.363 ns     0.295 ns     742 mV        529 mV
-fs, 1.2 V, -40 C    106.9        17.6            8.5           126         1.160 ns     1.527 ns     359 mV        340 mV
-sf, 1.95 V, 125 C   436.4        14.6            9.6           48          0.443 ns     0.375 ns     775 mV        565 mV
+tt, 1.8 V, 27 C     394.0        16.2            10.2          50          0.456 ns     0.409 ns     696 mV        625 mV
+ss, 1.2 V, 125 C    98.1         17.9            9.9           124         1.142 ns     1.198 ns     448 mV        429 mV
+ff, 1.95 V, -40 C   588.8        15.3            10.3          40          0.363 ns     0.302 ns     726 mV        651 mV
+fs, 1.2 V, -40 C    106.9        18.0            9.1           126         1.161 ns     1.436 ns     355 mV        372 mV
+sf, 1.95 V, 125 C   436.4        15.1            10.5          48          0.444 ns     0.374 ns     758 mV        595 mV
 ==================  ===========  ==============  ============  ==========  ===========  ===========  ============  ============
 
-At ss, 1.2 V, 125 C the hand access is 6.3 % short of the simulation. The differential is
-predicted high at the fast corners, where the stage count overstates the sense delay, and at
-ff, 1.95 V, -40 C it misses its 40 % tolerance (742 against 529 mV, 40.4 %); that point is a listed
-miss of the hand model. The access at fs, 1.2 V, -40 C is 24 % short, just inside its tolerance. On
-the schematic the bitline moves tens of millivolts per picosecond, so the differential at SAE is
-set by how far IN follows RBL through the read switch, not by the timer.
+At ss, 1.2 V, 125 C the hand access is 4.7 % short of the simulation. The differential is
+predicted high at the fast corners, where the stage count overstates the sense delay, by 27 % at
+sf, 1.95 V, 125 C, the largest difference. The access at fs, 1.2 V, -40 C is 19 % short. Every
+point lies within both tolerances. With the slice of commit ce4862d, before its precharge and logic
+pfets were widened, the differential at ff, 1.95 V, -40 C missed its tolerance (742 against 529 mV,
+40.4 %). On the schematic the bitline moves tens of millivolts per picosecond, so the differential
+at SAE is set by how far IN follows RBL through the read switch, not by the timer.
 ``tests/test_hand_column.py`` holds both tolerances at ss, 1.2 V, 125 C with the schematic cell,
 so that it runs without a layout.
 

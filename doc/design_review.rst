@@ -39,7 +39,7 @@ First review
      - NR is 0.84 um in one finger, so half of it is 0.42 um and still has a model. The timer is
        never slowed to make the fault visible.
      - NR0 halved in the read cell was run on the schematic at ss_hot and at fs_cold (the corner of
-       least dv_sae): access moved by 1.5 ps and 2.8 ps and dv_sae by 26 and 24 mV, so neither row
+       least dv_sae): access moved by 0.8 ps and 2.8 ps and dv_sae by 35 and 31 mV, so neither row
        can catch it (column description, section NR0 halved). The two ``[[fault]]`` entries come
        with the column layout, and are expected to be listed misses.
    * - R3
@@ -64,10 +64,11 @@ First review
    * - R5
      - CI runs past 60 min on 2 cores once faults are scheduled as signoff schedules them.
      - high
-     - The sign-off run is timed on two cores for every slice, and the table in the cell
-       description (section Run time) is kept current.
-     - The timed runs recorded in the cell description. The array items that dominate the budget
-       are not built yet.
+     - The sign-off run is timed on two cores for every slice, and the budget table of the Run
+       time document is kept current.
+     - The timed runs recorded in the Run time document: the whole ``.ci/run`` took 12 min 59 s
+       on two cores with the cell, the slice and the column schematic. The array items that
+       dominate the budget are not built yet.
    * - R6
      - With PD at 0.42 um the threefold pull-up fault is not caught, and half-selected cells flip
        when WWL opens on an undriven pair.
@@ -187,7 +188,7 @@ items.
        slice with a 2-sigma offset misreads.
      - dv_sae_mv is the smaller of the RBL/RBLB and IN/INB differentials when SAE crosses VDD/2,
        both signed towards the expected data. The 50 mV limit stays.
-     - column_read prints it so. sense_margin holds on the schematic (344 mV at worst, fs_cold)
+     - column_read prints it so. sense_margin holds on the schematic (372 mV at worst, fs_cold)
        and stays pending until the column is drawn.
    * - S2
      - The sense and write-back margins are judged only on the column, whose RWL sinks one cell

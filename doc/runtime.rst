@@ -62,6 +62,14 @@ The per-check times are those that signoff writes into its report (seconds).
      - pex
      - spec
      - faults
+   * - ``signoff run -j 2`` pinned by ``taskset -c 0,1``, commit 0d25e2a, six other cores busy
+     - 9 min 39 s
+     - 0
+     - 4
+     - 2
+     - 2
+     - 501
+     - 77
    * - ``signoff run -j 2`` pinned by ``taskset -c 0,1``, commit 21658c3, six other cores busy
      - 9 min 36 s
      - 0
@@ -93,40 +101,59 @@ percent, and the faults in particular depend on how the two slots are shared.
 Studies
 -------
 
-The studies do not run in CI. Their times at commit 21658c3, each run by its module command with
-two workers (four for the crossings and the slice Monte Carlo) on six cores that other studies
-shared, are:
+The studies do not run in CI. Each was run by its module command on six cores that other studies
+shared, with the number of workers given.
 
 .. list-table::
    :header-rows: 1
 
    * - study
      - target
+     - commit
+     - workers
      - wall time
    * - cell corners (45 points, every cell testbench)
      - ``make corners``
+     - 21658c3
+     - 2
      - 1 min 54 s
    * - slice corners (45 points, three testbenches)
      - ``make corners``
-     - 3 min 32 s
+     - 0d25e2a
+     - 3
+     - 2 min 38 s
    * - column corners (45 points, column_write)
      - ``make corners``
-     - 14 min 54 s
+     - 0d25e2a
+     - 3
+     - 13 min 35 s
    * - cell hand check (45 points)
      - ``make hand``
+     - 21658c3
+     - 2
      - 1 min 52 s
    * - cell Monte Carlo (40 seeds)
      - ``make mc``
+     - 21658c3
+     - 2
      - 8 min 13 s
    * - slice offset Monte Carlo (1000 seeds at tt and ss_hot, schematic)
      - ``make mc``
-     - SA_MC
+     - 0d25e2a
+     - 3
+     - 55 min 17 s
    * - plots
      - ``make plots``
+     - 21658c3
+     - 2
      - 31 s
    * - sizing with refinement
      - ``make size``
+     - 21658c3
+     - 6 cores
      - 13 min 34 s
    * - crossings (cell, slice and column)
      - ``make crossings``
-     - 12 min 23 s
+     - 0d25e2a
+     - 3
+     - 8 min 7 s

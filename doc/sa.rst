@@ -151,11 +151,11 @@ latch_n1   1.0    0.5   2        equal to latch_n0
 latch_p    1.0    0.5   1        one finger of the pair's size
 tail       1.0    0.15  2        one side of the pair's width, shortest length
 rs         1.0    0.15  1        pair finger width, shortest length
-pre        0.84   0.15  1        precharge within the precharge phase
+pre        1.68   0.15  1        refills IN and INB within 1 ns at 1.2 V, -40 C
 write      1.0    0.15  1        overpowers the latch before SAE
 writeback  1.0    0.15  2        drives a 16-row WBL
 logic_n    0.42   0.15  1        smallest bin
-logic_p    0.84   0.15  1        twice the nfet width
+logic_p    1.26   0.15  1        forces the latch in a write before SAE at 1.2 V
 keeper     0.42   0.5   1        weak, so that the transmission gate wins
 out_n      1.26   0.15  1        pulls the shared DOUT line low at fs, 1.2 V, -40 C
 out_p      0.84   0.15  2        drives the shared DOUT line
@@ -208,8 +208,8 @@ Layout
 
 The slice is drawn by ``flux_octet/layout/sa.py`` as generated Magic Tcl, from the device table,
 the truth table and the sizes, on the 5 nm grid and from the kit's own logic rules. It is exactly
-one column pitch wide (7.49 um, the cell's 7.35 um and a 0.14 um gap) and 51.66 um high
-(386.9 um2). RBLB, WBL, WBLB and RBL run on metal1 at the x positions of the cell's bitline columns
+one column pitch wide (7.49 um, the cell's 7.35 um and a 0.14 um gap) and 53.86 um high
+(403.4 um2). RBLB, WBL, WBLB and RBL run on metal1 at the x positions of the cell's bitline columns
 and reach the slice's top edge, where the column's cells land on them. The lines common to every
 column (PRE_B, RSE, SAE, WE, WBE, OLE, READ, WRITE, RESET, VDD and VSS) run across the full width
 on metal2 and abut the neighbouring slice. SEL, DIN, MUX and DOUT are pins of each slice on
@@ -230,7 +230,7 @@ matches, which matters more than their totals: in an earlier drawing with equal 
 of 13 mV at tt and 487 mV at fs_cold.
 
 DRC (the kit's KLayout deck and Magic's full rules) finds no violation, LVS matches 87 devices and
-19 ports, and the extraction adds about 140 fF of wiring. A change of one truth-table entry
+19 ports, and the extraction adds about 157 fF of wiring. A change of one truth-table entry
 changes the tie of one decoder input in the layout as it does in the netlist
 (``tests/test_layout_sa.py`` checks LVS of both for the RS entry of an unselected write). The
 generator draws the slice at every pitch from 7.44 um to about 9.17 um, which covers the pull-up
@@ -305,63 +305,78 @@ through OI0 on IN, while its twin on INB stays off.
 Results
 -------
 
-The figures below come from ``signoff run signoff/z8t.toml -j 5`` at commit ce4862d, on the slice
+The figures below come from ``signoff run signoff/z8t.toml -j 2`` at commit 0d25e2a, on the slice
 extracted from its layout (C only).
 
 ======================================  ===============  ==============================================
 row (figure)                            bound            result
 ======================================  ===============  ==============================================
-sa_offset_sigma (``offset_mv``)         at most 15 mV    8.11 mV over 40 samples at tt
-sa_offset_systematic (``offset_mv``)    -5 to 5 mV       0.122 mV at ss_hot, worst of 5 corners
-kickback (``kick_mv``)                  measured         0.203 mV at ff_cold, at most 0.124 mV elsewhere
-sa_output_delay (``sae_dout_ns``)       measured         3.711 ns at fs_cold
+sa_offset_sigma (``offset_mv``)         at most 15 mV    8.23 mV over 40 samples at tt
+sa_offset_systematic (``offset_mv``)    -5 to 5 mV       0.114 mV at fs_cold, worst of 5 corners
+kickback (``kick_mv``)                  measured         0.777 mV at ff_cold, at most 0.659 mV elsewhere
+sa_output_delay (``sae_dout_ns``)       measured         3.333 ns at fs_cold
 ======================================  ===============  ==============================================
 
 =========  =============  ============  =================
 corner     offset (mV)    kick (mV)     SAE to DOUT (ns)
 =========  =============  ============  =================
-tt         -0.064         0.028         0.834
-ss_hot     0.122          0.015         2.475
-ff_cold    -0.068         0.203         0.600
-fs_cold    0.121          0.016         3.711
-sf_hot     -0.067         0.124         0.748
+tt         0.083          0.174         0.783
+ss_hot     0.113          0.018         2.274
+ff_cold    0.089          0.777         0.570
+fs_cold    0.114          0.023         3.333
+sf_hot     0.089          0.659         0.708
 =========  =============  ============  =================
 
-On the schematic the same benches gave 7.18 mV of sigma, -0.085 mV of offset at worst and 1.33 ns
-(ss_hot) and 1.99 ns (fs_cold) from SAE to DOUT (commit f78e481 with the slice's files not yet
-committed). The extracted latch nodes carry about 15 fF of wiring each, which slows the latch and
-the output path at 1.2 V. Two drivers were widened after the first extraction for that reason
-(roles drive_n and drive_p): RS_B, which runs beside IN and INB the length of the latch, fell so
-slowly at ss_hot that the read switches were still half off when SAE rose, and a read with 50 mV at
-SAE returned the wrong data at ss_hot and fs_cold. XB, which drives the keeper and the tri-state
-output, was slow at fs_cold, and the DOUT pull-down was widened (out_n) for the same corner. The
-SAE-to-DOUT delay of 3.7 ns at fs_cold is the slowest part of a read at 1.2 V.
+On the schematic the benches gave 7.18 mV of sigma and -0.085 mV of offset at worst before the
+precharge and logic pfets were widened (commit f78e481 with the slice's files not yet committed).
+The extracted latch nodes carry about 16 fF of wiring each, which slows the latch and the output
+path at 1.2 V. Two drivers were widened after the first extraction for that reason (roles drive_n
+and drive_p): RS_B, which runs beside IN and INB the length of the latch, fell so slowly at ss_hot
+that the read switches were still half off when SAE rose, and a read with 50 mV at SAE returned the
+wrong data at ss_hot and fs_cold. XB, which drives the keeper and the tri-state output, was slow at
+fs_cold, and the DOUT pull-down was widened (out_n) for the same corner. The SAE-to-DOUT delay of
+3.3 ns at fs_cold is the slowest part of a read at 1.2 V.
 
-The latch regenerates weakly at 1.2 V and -40 C, because the input pair and the latch pfets are both
-near their thresholds when the nodes sit at mid-supply. In the first extraction, before the layout
-was made symmetric in coupling, the offset at fs_cold moved by about 620 mV for each fF of static
-imbalance between IN and INB, and the systematic offset was 487 mV. The symmetric layout and the
-faster RS_B brought it to 0.12 mV, but the margin of the design rests on that symmetry.
+At 1.2 V and -40 C the pfets hardly conduct: at 0.6 V across it, a 1.0/0.5 um pfet carries 2.6 uA
+at tt, 2.0 uA at ss and 1.25 uA at sf, against 82 uA for the matching nfet. With the precharge and
+logic pfets at 0.84 um, the grid study of commit 21658c3 (report SA corners at that commit) found
+the slice failing at five points of 1.2 V (tt, ss and sf at -40 C, ss and sf at 27 C), and the
+column failing its half-selected write at ss and sf, 1.2 V, -40 C. Three precharge pfets could not
+refill the 35 fF of each extracted latch node in the testbench's 1 ns, so IN ended the precharge
+at 1.017 V and INB at 1.136 V at tt, 1.2 V, -40 C, and that difference, shared onto the bitlines
+when the read switches closed, outweighed the next read. In the column, the write path's NOR with
+two 0.84 um pfets in series raised WSE to only 0.56 V by SAE at sf, so the latch was not forced
+before SAE, and the write-back driver left WBLB at 1.08 V when WWL opened. The precharge pfets
+were doubled to 1.68 um and the logic pfets widened to 1.26 um. IN and INB now reach 1.192 V
+before PRE_B rises at tt, 1.2 V, -40 C, WSE is at 0.74 V by SAE at sf, and WBLB is at 0.004 V
+before WWL opens. The slice grew by 2.2 um in height, the systematic offset stayed under 0.12 mV,
+and the kickback at ff_cold rose from 0.20 to 0.78 mV.
+
+The slice still fails sa_output at ss and sf, 1.2 V, -40 C (report SA corners). DOUT rises by only
+0.37 V/ns through out_p, so it is at 0.47 to 0.51 V when the testbench's output latch closes, and
+at sf IN still ends the testbench's 1 ns precharge at 1.026 V. A wider out_p does not fit the
+pitch. In the column, whose timer precharges for several ns between cycles and holds the output
+latch open longer, the same points work (report Column corners).
 
 Monte Carlo
 -----------
 
 ``make mc`` runs the offset testbench over seeds 1 to 1000 at tt and ss_hot and writes the report
 SA offset Monte Carlo. The figures below come from its run on the schematic with the sizes above
-(``python3 -m flux_octet.corners mc --block drwb_sa --sizes tests/cases/drwb_sa_sizes.toml
---samples 1000``, at commit f78e481 with the slice's files not yet committed), 2009 ngspice runs in
-81 min on two workers.
+(``python3 -m flux_octet.corners mc --block drwb_sa -j 3 --samples 1000`` at commit 0d25e2a), 2009
+ngspice runs in 55 min on three workers.
 
 ================  =========  ==========  ==================  ====================  ================  ================
 point             mean (mV)  sigma (mV)  least (mV), seed    greatest (mV), seed   15 mV less sigma  15 mV over sigma
 ================  =========  ==========  ==================  ====================  ================  ================
-tt, 1.8 V, 27 C   0.23       7.33        -19.9, seed 193     27.0, seed 389        7.7 mV            2.05
-ss, 1.2 V, 125 C  0.18       6.94        -18.4, seed 193     24.3, seed 389        8.1 mV            2.16
+tt, 1.8 V, 27 C   0.21       7.33        -20.0, seed 193     26.8, seed 389        7.7 mV            2.05
+ss, 1.2 V, 125 C  0.16       6.92        -18.6, seed 232     24.2, seed 389        8.1 mV            2.17
 ================  =========  ==========  ==================  ====================  ================  ================
 
-Over seeds 1 to 40 the sigma is 7.18 mV at tt, the same as signoff's 40 samples, and 6.91 mV at
-ss_hot. The hand sigma is 7.33 mV, equal to the sigma over the 1000 seeds at tt to the second
-decimal. The spread at ss_hot is 5 % smaller than at tt.
+Over seeds 1 to 40 the sigma is 7.17 mV at tt and 6.87 mV at ss_hot. signoff's 40 samples of the
+extracted slice give 8.23 mV at tt, so the extracted wiring adds about 15 % to the spread. The hand
+sigma is 7.31 mV against 7.33 mV over the 1000 seeds at tt, a ratio of 1.00. The spread at ss_hot
+is 6 % smaller than at tt.
 
 .. figure:: figures/sa_offset_histogram.png
 
@@ -373,21 +388,21 @@ IN and INB capacitance
 ``python3 -m flux_octet.capbalance build/extracted/drwb_sa.spice`` sums the capacitance from IN
 and from INB to every other net in the C-only extraction of ``signoff extract signoff/z8t.toml
 drwb_sa`` (a capacitor between IN and INB counts for both) and fails above 0.2 fF of difference.
-At commit ce4862d IN carries 15.122 fF and INB 15.118 fF (a difference of 0.004 fF), and every
-net that is not one of a mirror pair couples to both within 0.019 fF (DINB):
+At commit 0d25e2a IN carries 15.792 fF and INB 15.791 fF (a difference of 0.001 fF), and every
+net couples to IN and to INB within 0.025 fF (DINB):
 
 ==========  ==========  ===========
 net         to IN (fF)  to INB (fF)
 ==========  ==========  ===========
-SAE         0.386       0.386
-tail        0.816       0.815
-PRE_B       1.103       1.102
-RS_B        1.582       1.582
-WBE         0.531       0.532
-OLE         0.181       0.170
-VDD         3.077       3.090
-VSS         4.285       4.295
-IN to INB   2.400       2.400
+SAE         0.386       0.385
+TAIL        0.816       0.815
+PRE_B       1.193       1.193
+RS_B        1.700       1.700
+WBE         0.530       0.532
+OLE         0.183       0.175
+VDD         3.286       3.295
+VSS         4.331       4.340
+IN to INB   2.596       2.596
 ==========  ==========  ===========
 
 One node's sum was compared with a hand count of its capacitors in a small committed netlist
@@ -405,11 +420,11 @@ Second methods
 ======================  ==============================================  =========================================
 figure                  second source                                   comparison
 ======================  ==============================================  =========================================
-offset sigma            Pelgrom hand model with sensitivities           7.33 mV against 7.33 mV (seeds 1 to
+offset sigma            Pelgrom hand model with sensitivities           7.31 mV against 7.33 mV (seeds 1 to
                                                                         1000, tt), and the test allows 30 %
                                                                         over seeds 1 to 16
-offset sensitivities    20 mV gate source on one device, no mismatch    hand 1, 0 and 0.075 against 0.93, 0.01
-                                                                        and 0.13 (N0, P0, PG0)
+offset sensitivities    20 mV gate source on one device, no mismatch    hand 1, 0 and 0.073 against 0.93, 0.015
+                                                                        and 0.10 (N0, P0, PG0)
 bitline capacitance     bitline_cap on 16 extracted cells               15 fF against 13.97 to 16.36 fF
 offset search           a run with the window just inside and just      the same figure inside, no figure outside
                         outside the flip of a narrow-device copy
@@ -439,9 +454,10 @@ sf_hot     -40.6                      8.75
 =========  =========================  ===============
 
 The row fails at four of the five corners, so the fault is caught. On the extracted slice, in the
-sign-off run at commit ce4862d, the fault gave -23.1 to -69.3 mV at the five corners (-69.3 mV at
-sf_hot), so sa_offset_systematic fails at every corner. The sigma over 40 samples at tt
-moved only from 7.18 to 7.64 mV (hand 7.33 to 8.07 mV), so the sigma row alone could not catch it.
+sign-off run at commit 0d25e2a, the fault gave -25.1 to -74.4 mV at the five corners (-74.4 mV at
+sf_hot), so sa_offset_systematic fails at every corner. On the schematic at commit 3a2edfa the sigma
+over 40 samples at tt moved only from 7.18 to 7.64 mV (hand 7.31 to 8.06 mV at the present sizes),
+so the sigma row alone could not catch it.
 The offset is smallest at 1.2 V, where the pair runs near threshold and a width error maps to a few
 thermal voltages instead of half an overdrive. The patch (``tests/faults/sa_narrow_input.patch``) changes the latch_n0 width in
 ``design/sizes.toml``, and its ``[[fault]]`` entry rebuilds the netlists and layouts.
