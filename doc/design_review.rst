@@ -66,7 +66,7 @@ First review
      - high
      - The sign-off run is timed on two cores for every slice, and the budget table of the Run
        time document is kept current.
-     - The timed runs recorded in the Run time document: the whole ``.ci/run`` took 12 min 59 s
+     - The timed runs recorded in the Run time document: the whole ``.ci/run`` took 15 min 37 s
        on two cores with the cell, the slice and the column schematic. The array items that
        dominate the budget are not built yet.
    * - R6

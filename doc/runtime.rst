@@ -10,8 +10,8 @@ Budget
 ------
 
 The estimates are those of the flux-octet architecture (section Budgets, CI time and memory). The
-measured column is the ``.ci/run`` of a clean clone at commit 50559a8, pinned by
-``taskset -c 0,1`` with an empty HOME, while other runs used the remaining six cores.
+measured column is the ``.ci/run`` of a clean clone at commit ae297d9, pinned by
+``taskset -c 0,1`` with an empty HOME, with the other six cores idle.
 
 .. list-table::
    :header-rows: 1
@@ -21,25 +21,25 @@ measured column is the ``.ci/run`` of a clean clone at commit 50559a8, pinned by
      - measured on two cores
    * - install and unit tests
      - 8 min
-     - 5 min 7 s (841 tests passed, 1 expected failure)
+     - 5 min 28 s (870 tests passed, 1 expected failure)
    * - build of every netlist and layout
      - 2 min
-     - under 0.5 min
+     - not timed alone (``make netlists benches layout`` took 2 s at commit 0d25e2a)
    * - DRC, LVS and extraction of the cell and the slice
      - 8 min
-     - 7 s (drc 4 s, lvs 1 s, pex 1 s)
+     - 7 s (drc 5 s, lvs 1 s, pex 1 s)
    * - cell rows, slice rows, and the column rows on the schematic
      - 4 + 2 + 3 min
-     - 7 min 2 s (spec 422 s)
+     - 8 min 59 s (spec 539 s)
    * - array pattern
      - 12 to 17 min
      - not built
    * - faults (four cell faults and the narrow SA input)
      - 22 to 30 min
-     - 38 s
+     - 58 s
    * - whole ``.ci/run``
      - 61 to 75 min
-     - 12 min 59 s
+     - 15 min 37 s
 
 The spec check is now the largest part. Most of it is the column, whose three testbenches run
 transient cycles of 16 cells, the slice and the timer at the five corners of the specification.
@@ -78,7 +78,15 @@ The per-check times are those that signoff writes into its report (seconds).
      - 2
      - 496
      - 79
-   * - ``signoff run -j 2`` inside the pinned ``.ci/run`` above, commit 50559a8
+   * - ``signoff run -j 2`` inside the pinned ``.ci/run`` above, commit ae297d9
+     - not timed alone
+     - 0
+     - 5
+     - 1
+     - 1
+     - 539
+     - 58
+   * - ``signoff run -j 2`` inside a pinned ``.ci/run``, commit 50559a8, six other cores busy
      - not timed alone
      - 0
      - 4
