@@ -1295,6 +1295,18 @@ def sa_mc_text(spec, study: SaMonteCarlo, info: RunInfo) -> str:
     return "\n".join(out).rstrip("\n") + "\n"
 
 
+def pooled(function, jobs, workers: int) -> list:
+    """function(*job) for every job, in order, on a pool of threads."""
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(function, *job) for job in jobs]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            # drop the queued runs, because the study has already failed
+            pool.shutdown(cancel_futures=True)
+            raise
+
+
 def slice_copy(source: Source) -> Path:
     """One staged copy of the slice's netlist for every run of a study, so that a new
     extraction cannot change the study half way."""
@@ -1328,15 +1340,8 @@ def run_slice_study(source: Source, workers: int, points=None) -> SliceStudy:
     check_benches(SA_GRID_BENCHES)
     copy = slice_copy(source)
     points = grid() if points is None else list(points)
-    jobs = [(name, point) for point in points for name in SA_GRID_BENCHES]
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = [pool.submit(run_slice, name, point, copy) for name, point in jobs]
-        try:
-            runs = [future.result() for future in futures]
-        except BaseException:
-            # drop the queued runs, because the study has already failed
-            pool.shutdown(cancel_futures=True)
-            raise
+    jobs = [(name, point, copy) for point in points for name in SA_GRID_BENCHES]
+    runs = pooled(run_slice, jobs, workers)
     label = (f"the extracted ``{sa.NAME}`` ({shown(source.path)})" if source.path is not None
              else source.label)
     return SliceStudy(runs, label, copy, source.path is not None)
@@ -1645,9 +1650,7 @@ def column_figures(bench: str) -> list:
 
 def run_column_grid(name: str, netlists: ColumnNetlists, workers: int, points=None) -> list:
     points = grid() if points is None else list(points)
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = [pool.submit(run_column, name, point, netlists) for point in points]
-        return [future.result() for future in futures]
+    return pooled(run_column, [(name, point, netlists) for point in points], workers)
 
 
 def run_column_study(spec, netlists: ColumnNetlists, workers: int) -> ColumnStudy:

@@ -1269,3 +1269,21 @@ def test_a_run_that_ngspice_ended_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(runner, "run_deck", run_deck)
     with pytest.raises(runner.RunError, match="exited with 1"):
         corners.deck_output("deck", tmp_path / "run", ())
+
+
+def test_pooled_keeps_the_order_of_its_jobs():
+    assert corners.pooled(lambda a, b: a - b, [(5, 1), (1, 5), (3, 3)], 2) == [4, -4, 0]
+
+
+def test_pooled_drops_queued_jobs_after_a_failure():
+    done = []
+
+    def job(index):
+        if index == 0:
+            raise runner.RunError("first run failed")
+        done.append(index)
+
+    with pytest.raises(runner.RunError, match="first run failed"):
+        corners.pooled(job, [(index,) for index in range(20)], 1)
+    # the one worker may have taken the next job before the queue was dropped
+    assert len(done) <= 1
