@@ -1,4 +1,6 @@
 PYTHON ?= python3
+# numpy's threads would compete with the ngspice runs for the cores
+export OPENBLAS_NUM_THREADS = 1
 CORES ?= $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")
 # signoff's -j is the smaller of the cores and the free memory in 3 GB slots
 JOBS ?= $(shell $(PYTHON) -c "import os; m = int(open('/proc/meminfo').read().split('MemAvailable:')[1].split()[0]) // (3 * 1024 * 1024); print(max(1, min(len(os.sched_getaffinity(0)), m)))")

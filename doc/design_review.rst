@@ -9,7 +9,9 @@ or the reason for none, and the test or run that covers it. A finding whose part
 stays open, and its item stands in ``signoff/pending`` with the rule it sets for that part.
 
 The bit cell, the sense amplifier slice and the 16-row column (on its schematic) are built. The
-array is not. The review's second round (findings R10 to R14) came after the cell was built.
+array is not. The review's second round (findings R10 to R14) came after the cell was built, and its
+third round (findings R15 to R20, the periphery and read-path plan) after the column was built on
+its schematic.
 
 First review
 ------------
@@ -224,3 +226,72 @@ items.
        read. read_errors is sampled just before the next starting clock edge.
      - The slice's output latch, and column_powerup samples read_errors just before the next
        edge. The array's pattern is open with ``z8t:spec:pattern_read_errors``.
+
+Periphery and read path
+-----------------------
+
+The third round read the plan for the drawn periphery and the redesigned read path. Most of its
+findings concern parts that are not built yet. Each is marked open until the part that covers it
+exists, and the part's items stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R15
+     - The replica cells are held through their WBL pairs, four storing 1 and twelve storing 0.
+       Drawn as an abutted column, their joined WBL metal shorts VDD to VSS.
+     - high
+     - Replica WWL is tied to VDD, the row's WWL load stays the timer's lumped devices on
+       ``wwlr``, and the WBL pair is cut between the two groups by a strap row drawn as its own
+       cell, or every replica cell stores the same data and the sense margin is measured again.
+     - Not yet covered. The timer's layout with its replica column comes with the column tile,
+       with a generator test that compares the replica column's nets with the timer netlist, and
+       LVS and powerup_recovery on the extracted tile (``z8t:spec:powerup_recovery``).
+   * - R16
+     - OLE closes a fixed six stages after SAE. With the extracted slice, XB flipped 1.47 ns after
+       SAE while OLE closed 1.58 ns after it on the schematic, and at tt OLE fell only 66 ps
+       before PRE_B.
+     - high
+     - The end of the read is timed from a decision-qualified OLE or from XB having settled,
+       precharge restarts only after OLE has fallen, and OLE's driver is sized for 16 slices.
+     - Not yet covered. The read path's redesign adds the own figures ``xb_to_ole_ns`` and
+       ``ole_to_pre_ns``, at least 0 at every locked corner.
+   * - R17
+     - The built device tables give the array about 4,500 transistors, so one pattern run needs
+       about 4 GB and the RS fault's five corners in series about 50 min.
+     - high
+     - The array issue starts with the array netlist and one pattern corner timed on two cores,
+       schematic and extracted, with its peak memory, and the RS fault goes to the trimmed array
+       if a corner takes over 4 min.
+     - Not yet covered. The array is not built (``z8t:spec:pattern_flips``).
+   * - R18
+     - RWL is minimum-width metal2, about 107 ohm across 16 columns. At 4.1 mA the far column's
+       RWL rises by about 0.2 V, and C-only extraction of the array would hide it.
+     - high
+     - A bench of one extracted row driver on a 16-column row with wire resistance measures the
+       far column's RWL, and the wire is sized or strapped from it.
+     - Not yet covered. The bench comes with the row driver's layout.
+   * - R19
+     - The half-select butterfly crosses five times at sf, 1.95 V, 125 C, and the figure did not
+       say which eyes it takes.
+     - medium
+     - The figure takes the two outer eyes, found by counting crossings, and reports the inner
+       ones beside them. A butterfly with one crossing gives no figure.
+     - The post-processing tests in ``tests/test_halfselect_snm.py`` (five and three crossings,
+       each with the smaller eye first and second, and one crossing, which must fail), and the
+       comparison with a run of one cell instance in the cell description (section Second
+       methods).
+   * - R20
+     - The real WBL carries 24.7 to 32.4 fF after extraction against 14.5 to 15.4 fF on the lumped
+       replica that times WWL, so wb_slack stays positive only through gate delay.
+     - high
+     - When the timer is drawn, its replica write bitline carries the extracted WBL's capacitance
+       within 10 % at tt.
+     - Not yet covered. It comes with the timer's layout, with writeback_slack on the extracted
+       tile (``z8t:spec:writeback_slack``).

@@ -1,7 +1,7 @@
 """Static noise margin from the butterfly curves that the snm bench writes.
 
-Each curve file has a header line and four columns: the forced node voltage, the supply, the
-inverter output with Q forced (QB), and the inverter output with QB forced (Q).
+Each raw file holds the forced node voltage (the sweep), the supply, the inverter output with Q
+forced (QB) and the inverter output with QB forced (Q).
 """
 
 import math
@@ -12,8 +12,12 @@ from pathlib import Path
 
 import numpy as np
 
-FILES = {"read": "snm_read.txt", "hold": "snm_hold.txt"}
-COLUMNS = 4
+from .spice import raw
+
+FILES = {"read": "snm_read.raw", "hold": "snm_hold.raw"}
+VECTORS = {"read": ("v(xdut.qb)", "v(xdut_b.q)"), "hold": ("v(xhold.qb)", "v(xhold_b.q)")}
+SWEEP = "v(v-sweep)"
+SUPPLY = "v(vdd)"
 
 # sweep checks
 SPAN_TOLERANCE = 0.5e-3
@@ -51,31 +55,18 @@ class Lobes:
         return min(self.upper, self.lower)
 
 
-def read_curves(path, vdd: float | None = None) -> Curves:
-    path = Path(path)
-    if not path.is_file():
-        raise ButterflyError(f"{path}: curve file not found")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise ButterflyError(f"{path}: curve file is empty or has too few lines")
+def read_curves(path, condition: str, vdd: float | None = None) -> Curves:
+    sweep, supply, qb_of_q, q_of_qb = raw.read(path, (SWEEP, SUPPLY, *VECTORS[condition]),
+                                               ButterflyError)
+    return checked(path, sweep, supply, qb_of_q, q_of_qb, vdd)
 
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != COLUMNS:
-            raise ButterflyError(f"{path}:{number}: expected {COLUMNS} columns, found {len(fields)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ButterflyError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise ButterflyError(f"{path}:{number}: value is not finite in {line.strip()!r}")
-        rows.append(values)
-    data = np.array(rows)
-    sweep, supply, qb_of_q, q_of_qb = data.T
 
+def checked(path, sweep, supply, qb_of_q, q_of_qb, vdd: float | None = None) -> Curves:
+    """Curves of one butterfly, once the sweep covers 0 to VDD finely at a steady supply."""
+    if len(sweep) < 2:
+        raise ButterflyError(f"{path}: the sweep has fewer than two points")
     if np.ptp(supply) > SUPPLY_TOLERANCE:
-        raise ButterflyError(f"{path}: supply column is not constant")
+        raise ButterflyError(f"{path}: supply is not constant")
     supply = float(np.mean(supply))
     if vdd is not None and abs(supply - vdd) > SUPPLY_TOLERANCE:
         raise ButterflyError(f"{path}: curves are at {supply:g} V, expected {vdd:g} V")
@@ -97,12 +88,12 @@ def read_curves(path, vdd: float | None = None) -> Curves:
     return Curves(sweep, supply, qb_of_q, q_of_qb)
 
 
-def lobes(sweep, qb_of_q, q_of_qb) -> Lobes:
-    """Sides of the largest squares in the two lobes, in volts.
+def rotated(sweep, qb_of_q, q_of_qb) -> tuple:
+    """(c, Q + QB on the curve with Q forced, Q + QB on the curve with QB forced) along the
+    lines Q - QB = c where both curves exist.
 
-    The curves are compared along lines of slope one (x - y = c). Along such a line the
-    distance in x + y between the two curves is twice the side of the square whose diagonal
-    lies on it. The lobe storing Q low has the curve with Q forced above the other one.
+    The difference of the two sums is twice the side of the square whose diagonal lies on
+    that line.
     """
     sweep = np.asarray(sweep, dtype=float)
     qb_of_q = np.asarray(qb_of_q, dtype=float)
@@ -125,7 +116,16 @@ def lobes(sweep, qb_of_q, q_of_qb) -> Lobes:
     grid = grid[(grid >= low) & (grid <= high)]
     if len(grid) < 3:
         raise ButterflyError("the two curves do not overlap")
-    gap = np.interp(grid, across_1, along_1) - np.interp(grid, across_2, along_2)
+    return grid, np.interp(grid, across_1, along_1), np.interp(grid, across_2, along_2)
+
+
+def lobes(sweep, qb_of_q, q_of_qb) -> Lobes:
+    """Sides of the largest squares in the two lobes, in volts.
+
+    The lobe storing Q low has the curve with Q forced above the other one.
+    """
+    grid, first, second = rotated(sweep, qb_of_q, q_of_qb)
+    gap = first - second
 
     # the metastable point is where the gap falls through zero between two real lobes
     sign = np.where(gap > NOISE, 1, np.where(gap < -NOISE, -1, 0))
@@ -156,7 +156,7 @@ def margins(folder, vdd: float | None = None) -> dict:
     folder = Path(folder)
     figures = {}
     for condition, name in FILES.items():
-        curves = read_curves(folder / name, vdd)
+        curves = read_curves(folder / name, condition, vdd)
         try:
             result = lobes(curves.sweep, curves.qb_of_q, curves.q_of_qb)
         except ButterflyError as error:

@@ -8,37 +8,38 @@ import numpy as np
 
 from . import benches, rst
 from . import spec as specmod
-from .spice import runner
+from .spice import raw, runner
 
-WAVES = "edges.txt"
+WAVES = "edges.raw"
+TIME = "time"
 
-# (edge, column of the waveform file after time, direction, share of VDD); the read is the first
-# cycle of column_read's xdut1, the write the second cycle of column_write
+# (edge, vector of the waveform, direction, share of VDD); the read is the first cycle of
+# column_read's xdut1, the write the second cycle of column_write
 READ_EDGES = (
-    ("CLK rises", 1, "rise", 0.5),
-    ("PRE_B rises, precharge off", 2, "rise", 0.5),
-    ("RWL15 falls", 3, "fall", 0.5),
-    ("replica bitline at VDD/2", 4, "fall", 0.5),
-    ("SAE rises", 5, "rise", 0.5),
-    ("RSE falls, read switches off", 6, "fall", 0.5),
-    ("OLE rises", 7, "rise", 0.5),
-    ("DOUT crosses VDD/2", 8, "rise", 0.5),
-    ("RWL15 rises", 3, "rise", 0.5),
-    ("OLE falls", 7, "fall", 0.5),
-    ("PRE_B falls, precharge on", 2, "fall", 0.5),
+    ("CLK rises", "v(clk)", "rise", 0.5),
+    ("PRE_B rises, precharge off", "v(xdut1.pre_b)", "rise", 0.5),
+    ("RWL15 falls", "v(xdut1.rwl15)", "fall", 0.5),
+    ("replica bitline at VDD/2", "v(xdut1.xtimer.rblr)", "fall", 0.5),
+    ("SAE rises", "v(xdut1.sae)", "rise", 0.5),
+    ("RSE falls, read switches off", "v(xdut1.rse)", "fall", 0.5),
+    ("OLE rises", "v(xdut1.ole)", "rise", 0.5),
+    ("DOUT crosses VDD/2", "v(dout1)", "rise", 0.5),
+    ("RWL15 rises", "v(xdut1.rwl15)", "rise", 0.5),
+    ("OLE falls", "v(xdut1.ole)", "fall", 0.5),
+    ("PRE_B falls, precharge on", "v(xdut1.pre_b)", "fall", 0.5),
 )
 WRITE_EDGES = (
-    ("CLK rises", 1, "rise", 0.5),
-    ("PRE_B rises, precharge off", 2, "rise", 0.5),
-    ("RWL0 falls", 3, "fall", 0.5),
-    ("SAE rises", 4, "rise", 0.5),
-    ("WBE rises", 5, "rise", 0.5),
-    ("WBL at 10 % of VDD", 6, "fall", 0.1),
-    ("WWL0 rises", 7, "rise", 0.5),
-    ("replica WWL rises", 8, "rise", 0.5),
-    ("WWL0 below 10 % of VDD", 7, "fall", 0.1),
-    ("PRE_B falls, precharge on", 2, "fall", 0.5),
-    ("RWL0 rises", 3, "rise", 0.5),
+    ("CLK rises", "v(clk)", "rise", 0.5),
+    ("PRE_B rises, precharge off", "v(xdut.pre_b)", "rise", 0.5),
+    ("RWL0 falls", "v(xdut.rwl0)", "fall", 0.5),
+    ("SAE rises", "v(xdut.sae)", "rise", 0.5),
+    ("WBE rises", "v(xdut.wbe)", "rise", 0.5),
+    ("WBL at 10 % of VDD", "v(xdut.wbl)", "fall", 0.1),
+    ("WWL0 rises", "v(xdut.wwl0)", "rise", 0.5),
+    ("replica WWL rises", "v(xdut.xtimer.wwlr)", "rise", 0.5),
+    ("WWL0 below 10 % of VDD", "v(xdut.wwl0)", "fall", 0.1),
+    ("PRE_B falls, precharge on", "v(xdut.pre_b)", "fall", 0.5),
+    ("RWL0 rises", "v(xdut.rwl0)", "rise", 0.5),
 )
 RUNS = {"column_read": (READ_EDGES, 1), "column_write": (WRITE_EDGES, 2)}
 
@@ -61,11 +62,17 @@ def crossing(time, values, level: float, direction: str, after: float) -> float:
     raise TimingError(f"no {direction} through {level:.3f} V after {after * 1e9:.3f} ns")
 
 
-def edges(data: np.ndarray, table, vdd: float, start: float) -> list:
+def read_waves(path, table, error=TimingError) -> dict:
+    """Time and every vector that a table of edges needs, by name, from a run's raw file."""
+    names = [TIME, *dict.fromkeys(vector for _label, vector, _direction, _share in table)]
+    return dict(zip(names, raw.read(path, names, error)))
+
+
+def edges(waves: dict, table, vdd: float, start: float) -> list:
     """Each edge's time after the clock edge at `start`, in the order of the table."""
     found = []
-    for label, column, direction, share in table:
-        found.append((label, crossing(data[:, 0], data[:, column], share * vdd, direction, start) - start))
+    for label, vector, direction, share in table:
+        found.append((label, crossing(waves[TIME], waves[vector], share * vdd, direction, start) - start))
     return found
 
 
@@ -80,13 +87,10 @@ def measure(point) -> dict:
         folders = sorted(benches.RUNS.joinpath(name).glob(pattern), key=lambda folder: folder.stat().st_mtime)
         if not folders:
             raise TimingError(f"no run folder for {name} at {point.label}")
-        path = folders[-1] / WAVES
-        if not path.is_file():
-            raise TimingError(f"{path} not written")
-        data = np.loadtxt(path, ndmin=2)
+        waves = read_waves(folders[-1] / WAVES, table)
         period = period_s(chosen.values, point.vdd)
         start = seconds(chosen.values["first_edge"]) + (cycle - 1) * period
-        result[name] = edges(data, table, point.vdd, start)
+        result[name] = edges(waves, table, point.vdd, start)
     return result
 
 

@@ -13,7 +13,6 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
 import pandas as pd
 
 from . import BUILD, ROOT, benches, column_timing, netlist, rst
@@ -137,7 +136,7 @@ TIMING_ROUNDS = 2
 # repeated runs of one column deck on the shared machine spread by about this share, so a bench
 # within it of the fastest counts as equally short and the one judging more rows is taken
 TIMING_SPREAD = 0.1
-WAVES = "edges.txt"
+WAVES = column_timing.WAVES
 # edges of column_timing's tables and the deck's own measurement of each, in s
 DECK_EDGES = {
     "column_read": {"RWL15 falls": "t_rwl_one", "SAE rises": "t_sae_one",
@@ -858,17 +857,32 @@ def mc_text(spec, study: MonteCarlo, info: RunInfo) -> str:
 
     # half-select butterfly
     out += rst.title("Half-select butterfly", "-")
-    out += ["The halfselect_snm testbench gives the smaller lobe of the butterfly with WWL and "
-            f"both WBLs at VDD, here at {HALFSELECT_SUPPLY:g} V and {HALFSELECT_TEMP:g} C over "
-            f"seeds {first} to {last}. The margin is the mean over the sigma, because a lobe of "
-            "zero loses the stored value.", ""]
+    out += ["The halfselect_snm testbench gives the smaller of the two outer eyes of the "
+            "butterfly with WWL and both WBLs at VDD, the eyes next to the stored states, here at "
+            f"{HALFSELECT_SUPPLY:g} V and {HALFSELECT_TEMP:g} C over seeds {first} to {last}. The "
+            "margin is the mean over the sigma, because an eye of zero loses the stored value. "
+            "Where the curves cross five times, a third stable state near mid-supply leaves two "
+            "inner eyes between the outer ones, and the smaller inner eye is listed over the "
+            "seeds that have it.", ""]
     rows = []
     for process in HALFSELECT_ORDER:
         samples = study.butterfly[one_point(study.butterfly, process, "half-select butterfly")]
         lobe = summarize(samples, "halfselect_snm_mv")
+        five = []
+        for seed, figures in samples:
+            crossings = value_of(figures, "halfselect_crossings", f"{process}, seed {seed}")
+            if crossings not in (3, 5):
+                raise StudyError(f"{process}, seed {seed}: the butterfly has {crossings:g} "
+                                 "crossings, expected 3 or 5")
+            if crossings == 5:
+                five.append((seed, figures))
+        inner = values(five, "halfselect_inner_mv")[1]
         rows.append({"process": process, "mean (mV)": f"{lobe.mean:.1f}",
                      "sigma (mV)": f"{lobe.sigma:.1f}", "least (mV)": f"{lobe.least:.1f}",
-                     "seed": lobe.least_at, "margin (sigma)": f"{lobe.margin():.2f}"})
+                     "seed": lobe.least_at, "margin (sigma)": f"{lobe.margin():.2f}",
+                     "five crossings": f"{len(five)} of {len(samples)}",
+                     "inner mean (mV)": f"{inner.mean():.1f}" if five else "none",
+                     "inner least (mV)": f"{inner.min():.1f}" if five else "none"})
     out += table(pd.DataFrame(rows))
     return "\n".join(out).rstrip("\n") + "\n"
 
@@ -1572,18 +1586,10 @@ def cycle_end(name: str, path: Path, printed: dict, vdd: float, period: float,
     not all found has no end if the deck gave no figure either, and fails the study if it did.
     """
     table, cycle = column_timing.RUNS[name]
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"{path} was not written")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise StudyError(f"{path}: {error}") from None
-    if data.shape[1] < 1 + max(column_index for _, column_index, _, _ in table):
-        raise StudyError(f"{path} has {data.shape[1]} columns, fewer than its edges need")
+    waves = column_timing.read_waves(path, table, StudyError)
     start = column_timing.seconds(benches.bench(name).values["first_edge"]) + (cycle - 1) * period
     try:
-        found = dict(column_timing.edges(data, table, vdd, start))
+        found = dict(column_timing.edges(waves, table, vdd, start))
     except column_timing.TimingError as error:
         if complete:
             raise StudyError(f"{path}: the deck timed its cycle, but {error}") from None

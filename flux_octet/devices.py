@@ -16,14 +16,15 @@ from scipy.optimize import least_squares
 from . import BUILD
 from . import kit as kitmod
 from .hand import models
-from .hand.models import AlphaPower, DeviceSet, Fit, SquareLaw, Subthreshold
-from .spice import runner
+from .hand.models import AlphaPower, DeviceSet, Fit, SquareLaw
+from .spice import raw, runner
 from .spice.env import TEMPLATES, render
 
 TEMPLATE = "device_sweep.sp.j2"
 CACHE = BUILD / "devices"
 RUNS = runner.RUNS / "sizing" / "devices"
-OUTPUT = "sweep.txt"
+OUTPUT = "sweep.raw"
+SCALE = "v(v-sweep)"
 
 LENGTHS_UM = (0.15, 0.18, 0.25)
 WIDTHS_UM = (0.42, 0.55, 0.7, 0.84, 1.0, 1.26, 1.5)
@@ -94,35 +95,15 @@ def sweep_grid(vmax: float) -> np.ndarray:
 
 def read_sweep(path: Path, vmax: float, found) -> dict:
     """Drain-current magnitude of every geometry on the (Vgs, Vds) grid."""
-    path = Path(path)
-    if not path.is_file():
-        raise DeviceError(f"sweep output {path} not found")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise DeviceError(f"{path} is empty")
-    header = lines[0].split()
-    try:
-        data = np.array([[float(value) for value in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise DeviceError(f"{path}: sweep line not understood ({error})") from error
+    names = [f"i(vm_{geometry.tag})" for geometry in found]
+    drain, *columns = raw.read(path, [SCALE, *names], DeviceError)
     grid = sweep_grid(vmax)
     count = len(grid)
-    if data.ndim != 2 or data.shape != (count * count, len(header)):
-        raise DeviceError(f"{path}: expected {count * count} rows of {len(header)} columns, "
-                          f"got {data.shape}")
-    if not np.allclose(data[:, 0], np.tile(grid, count), atol=1e-6):
-        raise DeviceError(f"{path}: drain sweep column is not the expected grid")
-    columns = {name.lower(): index for index, name in enumerate(header)}
-    currents = {}
-    for geometry in found:
-        name = f"i(vm_{geometry.tag})"
-        if name not in columns:
-            raise DeviceError(f"{path}: no column {name}")
-        values = np.abs(data[:, columns[name]]).reshape(count, count)
-        if not np.all(np.isfinite(values)):
-            raise DeviceError(f"{path}: {name} is not finite")
-        currents[geometry] = values
-    return currents
+    if len(drain) != count * count:
+        raise DeviceError(f"{path}: expected {count * count} sweep points, got {len(drain)}")
+    if not np.allclose(drain, np.tile(grid, count), atol=1e-6):
+        raise DeviceError(f"{path}: drain sweep is not the expected grid")
+    return {geometry: np.abs(values).reshape(count, count) for geometry, values in zip(found, columns)}
 
 
 def _region(grid, vmax, vsb):
@@ -204,23 +185,19 @@ def fit_geometry(kind, w, l, sets, vmax, temp) -> Fit:
     square = square_model(solved.x)
     square_error = float(np.sqrt(np.mean((square.current(w, l, vgs, vds, vsb) - current) ** 2)) / peak)
 
-    # weak inversion below the constant-current threshold, linear in the log of the current
-    ut = models.thermal_voltage(temp)
+    # weak inversion below the constant-current threshold, with the knee of models.Subthreshold
     vt = constant_current_threshold(grid, sets[0.0], ratio)
     # the drain current includes the simulator's gmin across the drain junction; weak
     # inversion is fitted on what is left, and only well above that floor
     channel = current - models.GMIN_S * vds
-    weak = (zero & (vgs >= STEP_V) & (vgs <= vt - SUBTHRESHOLD_MARGIN_V)
-            & (vds >= SUBTHRESHOLD_VDS_V) & (channel > FLOOR_MULTIPLE * models.GMIN_S * vds))
-    if weak.sum() < 6:
-        raise DeviceError(f"{kind} {w}/{l}: too few subthreshold points to fit")
-    target = np.log(channel[weak] / (ratio * (1 - np.exp(-vds[weak] / ut))))
-    matrix = np.column_stack([np.ones(weak.sum()), vgs[weak] - vt, vds[weak]])
-    (offset, slope, drain), *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    if not slope > 0:
-        raise DeviceError(f"{kind} {w}/{l}: subthreshold slope has the wrong sign")
-    n = 1 / (slope * ut)
-    sub = Subthreshold(vt=float(vt), i0=float(np.exp(offset)), n=float(n), dibl=float(drain * n * ut))
+    # the grid points carry rounding, so the lower bounds are taken a hair low
+    weak = (zero & (vgs >= STEP_V - 1e-9) & (vgs <= vt - SUBTHRESHOLD_MARGIN_V)
+            & (vds >= SUBTHRESHOLD_VDS_V - 1e-9)
+            & (channel > FLOOR_MULTIPLE * models.GMIN_S * vds))
+    try:
+        sub = models.fit_subthreshold(vgs[weak], vds[weak], channel[weak] / ratio, vt, temp)
+    except models.ModelError as error:
+        raise DeviceError(f"{kind} {w}/{l}: {error}") from error
 
     return Fit(kind, w, l, square, alpha, sub, square_error, alpha_error)
 

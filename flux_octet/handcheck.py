@@ -63,7 +63,8 @@ FIGURES = (
     Figure("wti", "N-curve WTI", "ncurve", "wti_ua", "uA", 2),
 )
 
-# largest allowed |hand - ngspice| at any point of the grid, in the figure's unit
+# largest allowed |hand - ngspice| in the figure's unit; at a point the bound is the smaller
+# of this and RELATIVE of |ngspice|, so that a factor of 2 either way or a swapped sign misses
 TOLERANCES = {
     "hold_snm": 20.0,
     "read_snm": 20.0,
@@ -72,9 +73,9 @@ TOLERANCES = {
     "svnm": 25.0,
     "sinm": 6.0,
     "wtv": 25.0,
-    # WTI falls below 2 uA at 1.2 V and -40 C, where 1 uA no longer tells a factor of 2
     "wti": 1.0,
 }
+RELATIVE = 0.4
 
 
 def figure(name: str) -> Figure:
@@ -302,11 +303,18 @@ def tolerance_of(name: str, tolerances: dict) -> float:
     return float(value)
 
 
+def allowed(frame: pd.DataFrame, tolerances: dict = TOLERANCES) -> pd.Series:
+    """Largest allowed |hand - ngspice| of every row: the figure's tolerance, or RELATIVE of
+    |ngspice| where that is smaller."""
+    absolute = frame["figure"].map(lambda name: tolerance_of(name, tolerances))
+    return np.minimum(absolute, RELATIVE * frame["ngspice"].abs())
+
+
 def misses(frame: pd.DataFrame, tolerances: dict = TOLERANCES, points=None) -> pd.DataFrame:
-    """Rows whose |hand - ngspice| is above the figure's tolerance, with the excess, and rows
-    that a source could not give."""
+    """Rows whose |hand - ngspice| is above the allowed difference there, with that bound and
+    the excess, and rows that a source could not give."""
     frame = _checked(frame, points)
-    limit = frame["figure"].map(lambda name: tolerance_of(name, tolerances))
+    limit = allowed(frame, tolerances)
     excess = frame["difference"].abs() - limit
     return frame.assign(tolerance=limit, excess=excess)[(excess > 0) | (frame["failure"] != "")]
 
@@ -357,25 +365,27 @@ def report_text(frame: pd.DataFrame, sizes: dict, info: RunInfo, figures=FIGURES
     out += [""]
 
     out += rst.title("Worst differences", "-")
-    out += ["A difference is hand less ngspice. Each figure must stay within its tolerance at "
-            "every point. The tolerances are set from what the hand model reaches, and the last "
-            "column counts the points at which a tolerance is also tight enough to catch a "
-            "factor of 2. The read SNM has the same hand value as the hold SNM, because the read "
+    out += ["A difference is hand less ngspice. At every point it must stay within the smaller "
+            f"of the figure's tolerance and {RELATIVE * 100:g} % of the ngspice value, so that a hand "
+            "value off by a factor of 2 either way or of the wrong sign misses wherever it "
+            "occurs. The read SNM has the same hand value as the hold SNM, because the read "
             "port of this cell loads only gates.", ""]
+    bounds = allowed(frame, tolerances)
     rows = []
     for item in figures:
         pick = picks.loc[item.name]
         over = missed[missed["figure"] == item.name]
         tolerance = tolerance_of(item.name, tolerances)
-        spice = frame.loc[frame["figure"] == item.name, "ngspice"]
-        telling = int((spice.abs() / 2 > tolerance).sum())
+        mine = frame["figure"] == item.name
+        telling = int((frame.loc[mine, "ngspice"].abs() / 2 > bounds[mine]).sum())
         rows.append([item.title, item.unit, item.text(abs(pick["difference"])),
                      pick["point"] or "none", item.text(pick["hand"]), item.text(pick["ngspice"]),
                      item.text(tolerance), f"{len(over)} of {count}", f"{telling} of {count}"])
     out += rst.table(["figure", "unit", "largest difference", "point", "hand", "ngspice",
                       "tolerance", "points missed", "factor of 2 caught"], rows)
     out += ["", "A factor of 2 is caught at a point when half the ngspice value is larger than "
-            "the tolerance. A point where either source gives no figure counts as missed.", ""]
+            "the allowed difference there. A point where either source gives no figure counts as "
+            "missed.", ""]
 
     item = figure("write_trip")
     trips = frame[(frame["figure"] == item.name) & (frame["failure"] == "")]
@@ -398,7 +408,7 @@ def report_text(frame: pd.DataFrame, sizes: dict, info: RunInfo, figures=FIGURES
                 out.append(f"- {item.title} at {row['point']}: hand {item.text(row['hand'])} "
                            f"{item.unit}, ngspice {item.text(row['ngspice'])} {item.unit}, "
                            f"{item.text(row['excess'])} {item.unit} past the "
-                           f"{item.text(row['tolerance'])} {item.unit} tolerance")
+                           f"{item.text(row['tolerance'])} {item.unit} allowed there")
         out += [""]
         failed = missed[missed["failure"] != ""]
         if not failed.empty:

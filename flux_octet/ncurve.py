@@ -12,11 +12,11 @@ most negative current between M1 and C, printed as a positive magnitude. With th
 and M1 are the one metastable point M of the literature. `states` is the count of stable
 zeros. A touching zero, or zeros that do not alternate from rising to rising, give no figure.
 
-The curve file has a header line and three columns: the forced Q voltage, the supply and the
-current into Q.
+The raw file holds the forced Q voltage (the sweep), the supply and the current of the forcing
+source. ngspice counts that current from the source's + node through the source, so the current
+pushed into Q is its negative.
 """
 
-import math
 import os
 import sys
 from dataclasses import dataclass
@@ -25,9 +25,10 @@ from pathlib import Path
 import numpy as np
 
 from .benches import BENCHES
+from .spice import raw
 
-FILE = "ncurve.txt"
-COLUMNS = 3
+FILE = "ncurve.raw"
+VECTORS = ("v(v-sweep)", "v(vdd)", "i(vforce_q)")
 
 # sweep checks
 SETTINGS = BENCHES["ncurve"].values
@@ -79,32 +80,12 @@ class Figures:
 
 
 def read_curve(path, vdd: float | None = None) -> Curve:
-    path = Path(path)
-    if not path.is_file():
-        raise NCurveError(f"{path}: curve file not found")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise NCurveError(f"{path}: curve file is empty or has too few lines")
-    header = lines[0].split()
-    if len(header) != COLUMNS:
-        raise NCurveError(f"{path}:1: expected {COLUMNS} column names, found {len(header)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != COLUMNS:
-            raise NCurveError(f"{path}:{number}: expected {COLUMNS} columns, found {len(fields)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise NCurveError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise NCurveError(f"{path}:{number}: value is not finite in {line.strip()!r}")
-        rows.append(values)
-    sweep, supply, current = np.array(rows).T
-
+    sweep, supply, source = raw.read(path, VECTORS, NCurveError)
+    current = -source
+    if len(sweep) < 2:
+        raise NCurveError(f"{path}: the sweep has fewer than two points")
     if np.ptp(supply) > SUPPLY_TOLERANCE:
-        raise NCurveError(f"{path}: supply column is not constant")
+        raise NCurveError(f"{path}: supply is not constant")
     supply = float(np.mean(supply))
     if vdd is not None and abs(supply - vdd) > SUPPLY_TOLERANCE:
         raise NCurveError(f"{path}: curve is at {supply:g} V, expected {vdd:g} V")

@@ -11,7 +11,7 @@ import numpy as np
 from . import ROOT, benches, butterfly, corners, ncurve
 from . import spec as specmod
 from .kit import KitError
-from .spice import runner
+from .spice import raw, runner
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
@@ -22,8 +22,8 @@ SIZE_IN = (4.0, 3.0)
 DPI = 100
 WRITE_POINT = specmod.Point(corners.WRITE_PROCESS, corners.WRITE_PROCESS, corners.WRITE_SUPPLY,
                             corners.HAND_TEMP)
-WRITE_FILE = "write_trip.txt"
-WRITE_NODES = ("v(xdut.q)", "v(xdut.qb)")
+WRITE_FILE = "write_trip.raw"
+WRITE_VECTORS = ("v(v-sweep)", "v(xdut.q)", "v(xdut.qb)")
 
 
 class PlotError(RuntimeError):
@@ -44,24 +44,11 @@ def run_folder(name: str, point, netlist: Path, seed=None) -> Path:
 
 
 def read_write_sweep(path: Path) -> tuple:
-    """(WBL, Q, QB) in V from the write_trip bench's sweep file."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path}: sweep file not found")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise PlotError(f"{path}: sweep file is empty or has too few lines")
-    header = [name.lower() for name in lines[0].split()]
-    if header[1:] != list(WRITE_NODES):
-        raise PlotError(f"{path}: header {lines[0].strip()!r} does not name "
-                        f"{' '.join(WRITE_NODES)}")
-    try:
-        data = np.array([[float(value) for value in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise PlotError(f"{path}: a sweep line is not numbers") from None
-    if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
-        raise PlotError(f"{path}: sweep lines do not match the header")
-    return data[:, 0], data[:, 1], data[:, 2]
+    """(WBL, Q, QB) in V from the write_trip bench's sweep."""
+    wbl, q, qb = raw.read(path, WRITE_VECTORS, PlotError)
+    if len(wbl) < 2:
+        raise PlotError(f"{path}: the sweep has fewer than two points")
+    return wbl, q, qb
 
 
 def caption_text(plot: Plot, commit: str, dirty: bool, command: str = COMMAND,
@@ -171,7 +158,7 @@ def butterflies(netlist: Path, workers: int, folder: Path) -> list:
         name = f"{condition}_snm_mv"
         value, point = corners.worst(samples, name, corners.LOW)
         curves = butterfly.read_curves(run_folder("snm", point, netlist) / butterfly.FILES[condition],
-                                       point.vdd)
+                                       condition, point.vdd)
         stem = f"{condition}_butterfly"
         draw_butterfly(curves, f"{condition} butterfly, {point.label}", folder / f"{stem}.png")
         plots.append(Plot(stem, f"{condition.capitalize()} butterfly of the extracted cell "

@@ -1450,10 +1450,12 @@ def report_text(start: Start, refinement: Refinement, check: Check, model: HandM
     out += ["Retention", "---------", ""]
     out += ["The retention row is a stretch row. Its hand estimate is the lowest supply at which "
             "both lobes of the weak-inversion butterfly reach 10 mV, with the simulator's "
-            "junction gmin kept, because at -40 C it carries more current than the off devices.", ""]
+            "junction gmin kept, because at -40 C it carries more current than the off devices, "
+            "and with the pass gate's leak from WBL into the low node. The weak-inversion law has "
+            "a knee above which its slope eases, because the pfet's slope factor grows from about "
+            "1.5 at the lowest gate voltages to about 2.7 below threshold.", ""]
     spread = max(abs(check.retention_hand[p] - check.retention_spice[p]) for p in model.retention_points)
-    out += [f"The estimate is within {spread:.0f} mV of the retention testbench at every point, "
-            "close enough to see which corners bind but not to judge the row.", ""]
+    out += [f"The estimate is within {spread:.0f} mV of the retention testbench at every point.", ""]
     rows = [[where(p), f"{check.retention_hand[p]:.0f}", f"{check.retention_spice[p]:.0f}"]
             for p in model.retention_points]
     out += rst.table(["point", "hand (mV)", "ngspice (mV)"], rows)

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import rawfiles
 from flux_octet import butterfly
 
 VDD = 1.2
@@ -12,18 +13,17 @@ def step(threshold):
     return np.where(SWEEP <= threshold + 1e-9, VDD, 0.0)
 
 
-def write(path, sweep=SWEEP, qb_of_q=None, q_of_qb=None, supply=VDD):
+def write(path, sweep=SWEEP, qb_of_q=None, q_of_qb=None, supply=VDD, condition="read"):
     qb_of_q = step(0.6) if qb_of_q is None else qb_of_q
     q_of_qb = step(0.6) if q_of_qb is None else q_of_qb
-    lines = [" v-sweep v(vdd) v(xdut.qb) v(xdut_b.q)"]
-    lines += [f" {s:.10e} {supply:.10e} {a:.10e} {b:.10e}" for s, a, b in zip(sweep, qb_of_q, q_of_qb)]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    qb_name, q_name = butterfly.VECTORS[condition]
+    return rawfiles.write(path, {"v(v-sweep)": sweep, "v(vdd)": np.full(len(sweep), supply),
+                                 qb_name: qb_of_q, q_name: q_of_qb})
 
 
 def folder_with(tmp_path, **curves):
-    for name in butterfly.FILES.values():
-        write(tmp_path / name, **curves)
+    for condition, name in butterfly.FILES.items():
+        write(tmp_path / name, condition=condition, **curves)
     return tmp_path
 
 
@@ -98,7 +98,7 @@ def test_folder_figures_and_main(tmp_path, capsys, monkeypatch):
 def test_missing_file_fails(tmp_path, capsys):
     write(tmp_path / butterfly.FILES["read"])
     assert butterfly.main([str(tmp_path)]) == 1
-    assert "snm_hold.txt: curve file not found" in capsys.readouterr().err
+    assert "snm_hold.raw: raw file not found" in capsys.readouterr().err
 
 
 def test_no_folder_fails(monkeypatch):
@@ -106,56 +106,63 @@ def test_no_folder_fails(monkeypatch):
     assert butterfly.main([]) == 2
 
 
-def test_empty_file_fails(tmp_path):
-    (tmp_path / "empty.txt").write_text("")
-    with pytest.raises(butterfly.ButterflyError, match="empty"):
-        butterfly.read_curves(tmp_path / "empty.txt")
+def test_truncated_file_fails(tmp_path):
+    path = write(tmp_path / "curves.raw")
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(butterfly.ButterflyError, match="curves.raw"):
+        butterfly.read_curves(path, "read")
 
 
-@pytest.mark.parametrize("bad, message", [
-    (" 0.5 1.2 1.1\n", "expected 4 columns"),
-    (" 0.5 1.2 1.1 oops\n", "not a number"),
-    (" 0.5 1.2 nan 1.1\n", "not finite"),
-])
-def test_garbled_line_fails(tmp_path, bad, message):
-    path = write(tmp_path / "curves.txt")
-    lines = path.read_text().splitlines(keepends=True)
-    lines[600] = bad
-    path.write_text("".join(lines))
-    with pytest.raises(butterfly.ButterflyError, match=message):
-        butterfly.read_curves(path)
+def test_one_point_fails(tmp_path):
+    path = write(tmp_path / "curves.raw", sweep=SWEEP[:1], qb_of_q=[VDD], q_of_qb=[0.0])
+    with pytest.raises(butterfly.ButterflyError, match="fewer than two points"):
+        butterfly.read_curves(path, "read")
+
+
+def test_hold_vectors_in_the_read_file_fail(tmp_path):
+    path = write(tmp_path / "curves.raw", condition="hold")
+    with pytest.raises(butterfly.ButterflyError, match=r"curves.raw: no vector v\(xdut.qb\)"):
+        butterfly.read_curves(path, "read")
+
+
+def test_non_finite_curve_fails(tmp_path):
+    curve = step(0.6)
+    curve[600] = np.nan
+    path = write(tmp_path / "curves.raw", q_of_qb=curve)
+    with pytest.raises(butterfly.ButterflyError, match="not finite"):
+        butterfly.read_curves(path, "read")
 
 
 def test_sweep_just_short_of_vdd_fails(tmp_path):
     short = SWEEP[:-1]
-    path = write(tmp_path / "short.txt", sweep=short, qb_of_q=step(0.6)[:-1], q_of_qb=step(0.6)[:-1])
+    path = write(tmp_path / "short.raw", sweep=short, qb_of_q=step(0.6)[:-1], q_of_qb=step(0.6)[:-1])
     with pytest.raises(butterfly.ButterflyError, match="not from 0 to 1.2 V"):
-        butterfly.read_curves(path)
+        butterfly.read_curves(path, "read")
 
 
 def test_sweep_within_tolerance_passes(tmp_path):
-    path = write(tmp_path / "close.txt", sweep=SWEEP - 0.4e-3 * SWEEP / VDD)
-    assert butterfly.read_curves(path).vdd == pytest.approx(VDD)
+    path = write(tmp_path / "close.raw", sweep=SWEEP - 0.4e-3 * SWEEP / VDD)
+    assert butterfly.read_curves(path, "read").vdd == pytest.approx(VDD)
 
 
 def test_sweep_from_above_zero_fails(tmp_path):
-    path = write(tmp_path / "late.txt", sweep=SWEEP + 1e-3)
+    path = write(tmp_path / "late.raw", sweep=SWEEP + 1e-3)
     with pytest.raises(butterfly.ButterflyError, match="not from 0"):
-        butterfly.read_curves(path)
+        butterfly.read_curves(path, "read")
 
 
 def test_coarse_sweep_fails(tmp_path):
     coarse = np.linspace(0, VDD, 401)
-    path = write(tmp_path / "coarse.txt", sweep=coarse, qb_of_q=np.where(coarse < 0.6, VDD, 0.0),
+    path = write(tmp_path / "coarse.raw", sweep=coarse, qb_of_q=np.where(coarse < 0.6, VDD, 0.0),
                  q_of_qb=np.where(coarse < 0.6, VDD, 0.0))
     with pytest.raises(butterfly.ButterflyError, match="coarser"):
-        butterfly.read_curves(path)
+        butterfly.read_curves(path, "read")
 
 
 def test_wrong_supply_fails(tmp_path):
-    path = write(tmp_path / "curves.txt")
+    path = write(tmp_path / "curves.raw")
     with pytest.raises(butterfly.ButterflyError, match="expected 1.8 V"):
-        butterfly.read_curves(path, vdd=1.8)
+        butterfly.read_curves(path, "read", vdd=1.8)
 
 
 def test_rising_curve_fails():

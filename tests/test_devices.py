@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import rawfiles
 from flux_octet import BUILD, devices
 from flux_octet import kit as kitmod
 from flux_octet.hand.models import GMIN_S, AlphaPower, thermal_voltage
@@ -20,16 +21,15 @@ def synthetic(kind, w, l, vmax, law=TRUE_NFET, body=devices.BODY_V):
     return sets
 
 
-def write_sweep(path, vmax, found, values=None, scale_shift=0.0):
+def write_sweep(path, vmax, found, values=None, scale_shift=0.0, points=None):
     grid = devices.sweep_grid(vmax)
     count = len(grid)
-    header = ["v-sweep"] + [f"i(vm_{g.tag})" for g in found]
-    lines = [" ".join(header)]
-    for row in range(count * count):
-        drain = grid[row % count] + scale_shift
-        currents = [(values or {}).get(g, 1e-6 * (row + 1)) for g in found]
-        lines.append(" ".join(f"{value:.7e}" for value in [drain] + currents))
-    path.write_text("\n".join(lines) + "\n")
+    rows = np.arange(count * count if points is None else points)
+    vectors = {devices.SCALE: grid[rows % count] + scale_shift}
+    for geometry in found:
+        given = (values or {}).get(geometry)
+        vectors[f"i(vm_{geometry.tag})"] = 1e-6 * (rows + 1) if given is None else np.full(len(rows), given)
+    return rawfiles.write(path, vectors)
 
 
 # geometry and grid
@@ -68,51 +68,52 @@ def test_deck_has_one_lib_line_and_every_device():
 
 def test_read_sweep_reads_every_device(tmp_path):
     found = devices.geometries((0.15,), (0.42,), (0.0,))
-    path = tmp_path / "sweep.txt"
+    path = tmp_path / "sweep.raw"
     write_sweep(path, 0.1, found, {found[0]: -2e-6})
     currents = devices.read_sweep(path, 0.1, found)
     assert currents[found[0]].shape == (5, 5)
     assert np.all(currents[found[0]] == pytest.approx(2e-6))
+    assert currents[found[1]][1, 0] == pytest.approx(6e-6)
 
 
 def test_read_sweep_missing_file(tmp_path):
-    with pytest.raises(devices.DeviceError):
-        devices.read_sweep(tmp_path / "none.txt", 0.1, devices.geometries((0.15,), (0.42,), (0.0,)))
+    with pytest.raises(devices.DeviceError, match="none.raw"):
+        devices.read_sweep(tmp_path / "none.raw", 0.1, devices.geometries((0.15,), (0.42,), (0.0,)))
 
 
-def test_read_sweep_garbled_line(tmp_path):
+def test_read_sweep_truncated_file(tmp_path):
     found = devices.geometries((0.15,), (0.42,), (0.0,))
-    path = tmp_path / "sweep.txt"
-    write_sweep(path, 0.1, found)
-    lines = path.read_text().splitlines()
-    lines[3] = lines[3].replace("e-0", "x-0", 1)
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(devices.DeviceError):
+    path = write_sweep(tmp_path / "sweep.raw", 0.1, found)
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(devices.DeviceError, match="sweep.raw"):
         devices.read_sweep(path, 0.1, found)
 
 
-def test_read_sweep_short_file(tmp_path):
+def test_read_sweep_non_finite_current(tmp_path):
     found = devices.geometries((0.15,), (0.42,), (0.0,))
-    path = tmp_path / "sweep.txt"
-    write_sweep(path, 0.1, found)
-    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
-    with pytest.raises(devices.DeviceError):
+    path = write_sweep(tmp_path / "sweep.raw", 0.1, found, {found[1]: np.nan})
+    with pytest.raises(devices.DeviceError, match="sweep.raw: vector .* is not finite"):
         devices.read_sweep(path, 0.1, found)
 
 
-def test_read_sweep_missing_column(tmp_path):
+def test_read_sweep_short_sweep(tmp_path):
     found = devices.geometries((0.15,), (0.42,), (0.0,))
-    path = tmp_path / "sweep.txt"
-    write_sweep(path, 0.1, found[:1])
-    with pytest.raises(devices.DeviceError):
+    path = write_sweep(tmp_path / "sweep.raw", 0.1, found, points=24)
+    with pytest.raises(devices.DeviceError, match="expected 25 sweep points, got 24"):
+        devices.read_sweep(path, 0.1, found)
+
+
+def test_read_sweep_missing_vector(tmp_path):
+    found = devices.geometries((0.15,), (0.42,), (0.0,))
+    path = write_sweep(tmp_path / "sweep.raw", 0.1, found[:1])
+    with pytest.raises(devices.DeviceError, match=rf"sweep.raw: no vector i\(vm_{found[1].tag}\)"):
         devices.read_sweep(path, 0.1, found)
 
 
 def test_read_sweep_wrong_drain_grid(tmp_path):
     found = devices.geometries((0.15,), (0.42,), (0.0,))
-    path = tmp_path / "sweep.txt"
-    write_sweep(path, 0.1, found, scale_shift=0.01)
-    with pytest.raises(devices.DeviceError):
+    path = write_sweep(tmp_path / "sweep.raw", 0.1, found, scale_shift=0.01)
+    with pytest.raises(devices.DeviceError, match="not the expected grid"):
         devices.read_sweep(path, 0.1, found)
 
 

@@ -8,7 +8,7 @@ from flux_octet.blocks.sizes import Size
 from flux_octet.hand import cell as hand
 from flux_octet.hand import mismatch
 from flux_octet.hand.models import (AlphaPower, DeviceSet, Fit, ModelError, SquareLaw,
-                                    Subthreshold, thermal_voltage)
+                                    Subthreshold, fit_subthreshold, thermal_voltage)
 
 # rounded fits of tt, 1.2 V, 27 C, typed in so that these tests need no simulator
 NFET = dict(alpha=1.42, b=5.7e-5, kv=0.72, lam=0.12, gamma=0.33, dibl=0.058, vsmooth=0.067)
@@ -79,6 +79,81 @@ def test_subthreshold_slope():
     ratio = law.at(1.0, 1.0, 0.3, 1.0, 27) / law.at(1.0, 1.0, 0.2, 1.0, 27)
     assert ratio == pytest.approx(math.exp(0.1 / (1.5 * ut)), rel=1e-3)
     assert law.at(1.0, 1.0, 0.5, 1.0, 27) == pytest.approx(1e-7, rel=1e-3)
+
+
+def test_subthreshold_slope_eases_above_the_knee():
+    law = Subthreshold(vt=0.9, i0=1e-7, n=1.4, dibl=0.05, knee=0.3, ease=0.5)
+    ut = thermal_voltage(27)
+
+    def slope_factor(vgs):
+        step = 0.002
+        rise = math.log(law.at(1.0, 1.0, vgs + step, 0.2, 27) / law.at(1.0, 1.0, vgs - step, 0.2, 27))
+        return 2 * step / (ut * rise)
+    assert slope_factor(0.05) == pytest.approx(1.4, rel=0.02)
+    assert slope_factor(0.7) == pytest.approx(1.4 / (1 - 0.5), rel=0.02)
+    assert slope_factor(0.3) == pytest.approx(1.4 / (1 - 0.25), rel=0.02)
+
+
+def test_subthreshold_scalar_and_array_agree_on_both_sides_of_the_knee():
+    law = Subthreshold(vt=0.9, i0=1e-7, n=1.4, dibl=0.05, knee=0.3, ease=0.5)
+    for vgs in (0.0, 0.25, 0.3, 0.35, 0.8):
+        for dvth in (0.0, 0.05):
+            assert law.at(0.42, 0.22, vgs, 0.15, 27, dvth) == pytest.approx(
+                float(law.current(0.42, 0.22, vgs, 0.15, 27, dvth)), rel=1e-12)
+    # a threshold shift moves the knee with the rest of the law
+    assert law.at(1.0, 1.0, 0.4, 0.2, 27, dvth=0.05) == pytest.approx(
+        law.at(1.0, 1.0, 0.35, 0.2, 27), rel=1e-12)
+
+
+def test_subthreshold_default_knee_leaves_one_exponential():
+    plain = Subthreshold(vt=0.6, i0=1e-7, n=1.5, dibl=0.05)
+    ut = thermal_voltage(125)
+    for vgs, vds in ((0.0, 0.05), (0.5, 1.0), (1.95, 1.95)):
+        expected = 1e-7 * math.exp((vgs - 0.6 + 0.05 * vds) / (1.5 * ut)) * -math.expm1(-vds / ut)
+        assert plain.at(1.0, 1.0, vgs, vds, 125) == pytest.approx(expected, rel=1e-12)
+
+
+def sampled(law, temp=27.0, gates=np.arange(0.025, 0.801, 0.025), drains=np.arange(0.05, 1.21, 0.05)):
+    vgs, vds = (a.ravel() for a in np.meshgrid(gates, drains, indexing="ij"))
+    return vgs, vds, law.current(1.0, 1.0, vgs, vds, temp)
+
+
+@pytest.mark.parametrize("temp", [-40.0, 27.0, 125.0])
+def test_subthreshold_fit_finds_the_knee(temp):
+    truth = Subthreshold(vt=0.9, i0=1e-7, n=1.3, dibl=0.04, knee=0.35, ease=0.5)
+    vgs, vds, current = sampled(truth, temp)
+    found = fit_subthreshold(vgs, vds, current, truth.vt, temp)
+    for name in ("n", "dibl", "knee", "ease"):
+        assert getattr(found, name) == pytest.approx(getattr(truth, name), rel=0.02, abs=1e-3), name
+    assert found.current(1.0, 1.0, vgs, vds, temp) == pytest.approx(current, rel=1e-3)
+
+
+def test_subthreshold_fit_of_one_exponential_keeps_it():
+    truth = Subthreshold(vt=0.6, i0=1e-7, n=1.5, dibl=0.05)
+    vgs, vds, current = sampled(truth, 27.0, gates=np.arange(0.025, 0.501, 0.025))
+    found = fit_subthreshold(vgs, vds, current, truth.vt, 27.0)
+    assert found.current(1.0, 1.0, vgs, vds, 27.0) == pytest.approx(current, rel=1e-3)
+    assert found.at(1.0, 1.0, 0.1, 0.2, 27.0) == pytest.approx(truth.at(1.0, 1.0, 0.1, 0.2, 27.0), rel=1e-3)
+
+
+@pytest.mark.parametrize("change", ["few", "zero_current", "zero_vds", "falling", "unequal"])
+def test_subthreshold_fit_refuses_bad_points(change):
+    vgs, vds, current = sampled(Subthreshold(vt=0.6, i0=1e-7, n=1.5, dibl=0.05), 27.0)
+    if change == "few":
+        vgs, vds, current = vgs[:5], vds[:5], current[:5]
+    elif change == "zero_current":
+        current = current.copy()
+        current[3] = 0.0
+    elif change == "zero_vds":
+        vds = vds.copy()
+        vds[3] = 0.0
+    elif change == "falling":
+        current = current[::-1].copy()
+        vds = vds[::-1].copy()
+    else:
+        current = current[:-1]
+    with pytest.raises(ModelError):
+        fit_subthreshold(vgs, vds, current, 0.6, 27.0)
 
 
 def test_device_set_interpolates_between_widths():
@@ -241,6 +316,27 @@ def test_hold_snm_is_healthy_and_shrinks_with_a_skewed_corner():
 def test_retention_lies_between_the_bounds():
     drv = hand.retention(fake_devices(), cell_sizes(), 1.2)
     assert 0.02 <= drv < 0.5
+
+
+@pytest.mark.parametrize("law", hand.LAWS)
+def test_pass_gate_leaks_into_the_node_in_hold(law):
+    cell = hand.Cell(fake_devices(), cell_sizes(), 1.2, law=law)
+    vin, vout = 1.2, 0.05
+    latch = cell.channel("PU0", vin, 1.2, vout) - cell.channel("PD0", vin, vout, 0.0)
+    if law == "weak":
+        latch += hand.GMIN_S * (1.2 - vout) - 2 * hand.GMIN_S * vout
+    leak = cell.channel("PG0", 0.0, 1.2, vout)
+    assert cell.into_node(0, vin, vout) == pytest.approx(latch + leak, rel=1e-12)
+    assert leak >= 0
+    if law == "weak":
+        assert leak > 0
+
+
+def test_pass_gate_leak_shrinks_the_lobes_at_a_low_supply():
+    devices = fake_devices()
+    narrow = hand.Cell(devices, cell_sizes(pg=0.42), 0.25, law="weak").hold_snm()
+    wide = hand.Cell(devices, cell_sizes(pg=1.5, pg_fingers=4), 0.25, law="weak").hold_snm()
+    assert 0 < wide[0] < narrow[0] and 0 < wide[1] < narrow[1]
 
 
 @pytest.mark.parametrize("change", ["no_pd", "bad_shift", "bad_law", "bad_supply"])

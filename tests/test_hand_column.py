@@ -4,6 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
+import rawfiles
 from flux_octet import benches, netlist
 from flux_octet.hand import column as hand
 from flux_octet.spec import Point
@@ -83,17 +84,22 @@ def test_inputs_need_every_figure():
         hand.inputs_from(figures, 1.2, (VOLTS, AMPS))
 
 
-def test_switch_curve_missing_or_garbled(tmp_path):
-    with pytest.raises(hand.HandError, match="not found"):
-        hand.read_curve(tmp_path / "none.txt")
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("0 1e-6\n0.1 x\n")
-    with pytest.raises(hand.HandError):
-        hand.read_curve(garbled)
-    narrow = tmp_path / "narrow.txt"
-    narrow.write_text("0 1e-6 3\n0.1 2e-6 4\n")
-    with pytest.raises(hand.HandError, match="two columns"):
-        hand.read_curve(narrow)
+def test_switch_curve_is_the_current_out_of_the_source(tmp_path):
+    path = rawfiles.write(tmp_path / hand.SWITCH_FILE, {"v(v-sweep)": VOLTS, "i(vswitch)": -np.array(AMPS)})
+    volts, amps = hand.read_curve(path)
+    assert volts == pytest.approx(VOLTS) and amps == pytest.approx(AMPS)
+
+
+def test_switch_curve_missing_truncated_or_without_its_current(tmp_path):
+    with pytest.raises(hand.HandError, match="none.raw: raw file not found"):
+        hand.read_curve(tmp_path / "none.raw")
+    path = rawfiles.write(tmp_path / hand.SWITCH_FILE, {"v(v-sweep)": VOLTS, "i(vswitch)": AMPS})
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(hand.HandError, match="switch.raw"):
+        hand.read_curve(path)
+    path = rawfiles.write(tmp_path / hand.SWITCH_FILE, {"v(v-sweep)": VOLTS, "i(through)": AMPS})
+    with pytest.raises(hand.HandError, match=r"switch.raw: no vector i\(vswitch\)"):
+        hand.read_curve(path)
 
 
 def test_characterize_needs_the_cell_netlist(tmp_path):

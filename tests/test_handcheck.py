@@ -1,3 +1,4 @@
+import re
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -20,6 +21,27 @@ SPICE_POINT = Point("tt", "tt", 1.2, 27.0)
 
 def key(point):
     return handcheck.point_key(point)
+
+
+def second_methods() -> str:
+    from flux_octet import ROOT
+    text = (ROOT / "doc" / "cell.rst").read_text()
+    start = text.index("\nSecond methods\n")
+    end = text.index("\nDeliberate faults\n", start)
+    return text[start:end]
+
+
+def documented_tolerances(text=None) -> dict:
+    """(tolerance, unit) of every figure in the table of the hand model in Second methods."""
+    titles = {item.title: item.name for item in FIGURES}
+    found = {}
+    for line in (text or second_methods()).splitlines():
+        for title, name in titles.items():
+            if line.startswith(f"{title}  "):
+                words = line[len(title):].split()
+                assert len(words) >= 2 and re.fullmatch(r"[0-9.]+", words[0]), line
+                found[name] = (float(words[0]), words[1])
+    return found
 
 
 def frame_of(hand_trips, spice_trips, points=(A, B)):
@@ -86,8 +108,42 @@ def test_value_just_past_the_tolerance_misses(sign):
 
 def test_factor_of_two_and_swapped_sense_miss():
     spice = 320.0
-    for wrong in (2 * spice, spice / 2, 1200.0 - spice):
+    for wrong in (2 * spice, spice / 2, 1200.0 - spice, -spice):
         assert not handcheck.misses(frame_of([wrong, spice], [spice, spice])).empty
+
+
+@pytest.mark.parametrize("item", FIGURES, ids=[item.name for item in FIGURES])
+@pytest.mark.parametrize("spice", [0.05, 1.0, 7.0, 30.0, 320.0, 1100.0, -25.0])
+def test_factor_of_two_and_swapped_sign_miss_at_every_size(item, spice):
+    for wrong in (2 * spice, spice / 2, -spice):
+        hand = {key(A): {item.name: wrong}}
+        frame = handcheck.compare([A], hand, {key(A): {item.measure: spice}}, [item])
+        assert len(handcheck.misses(frame)) == 1, (item.name, spice, wrong)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_value_just_past_the_relative_bound_misses(sign):
+    # 20 mV is small enough that 40 % of it, 8 mV, binds before the 15 mV tolerance
+    spice = 20.0
+    bound = handcheck.RELATIVE * spice
+    assert bound < TOLERANCES["write_trip"]
+    missed = handcheck.misses(frame_of([300.0, spice + sign * (bound + 0.01)], [300.0, spice]))
+    assert list(missed["point"]) == [B.label]
+    assert missed["tolerance"].iloc[0] == pytest.approx(bound)
+    assert missed["excess"].iloc[0] == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_value_just_inside_both_bounds_passes(sign):
+    small, large = 20.0, 300.0
+    inside = [large + sign * (TOLERANCES["write_trip"] - 0.01),
+              small + sign * (handcheck.RELATIVE * small - 0.01)]
+    assert handcheck.misses(frame_of(inside, [large, small])).empty
+
+
+def test_zero_ngspice_value_allows_no_difference():
+    assert handcheck.misses(frame_of([300.0, 0.0], [300.0, 0.0])).empty
+    assert len(handcheck.misses(frame_of([300.0, 0.01], [300.0, 0.0]))) == 1
 
 
 def test_figure_without_tolerance_fails():
@@ -95,6 +151,26 @@ def test_figure_without_tolerance_fails():
         handcheck.misses(frame_of([300.0, 300.0], [300.0, 300.0]), {"hold_snm": 40.0})
     with pytest.raises(HandCheckError, match="positive"):
         handcheck.misses(frame_of([300.0, 300.0], [300.0, 300.0]), {"write_trip": 0.0})
+
+
+@pytest.mark.parametrize("value", [-15.0, float("nan"), float("inf"), "15", None, True])
+def test_garbled_tolerance_fails(value):
+    with pytest.raises(HandCheckError, match="positive"):
+        handcheck.misses(frame_of([300.0, 300.0], [300.0, 300.0]), {"write_trip": value})
+
+
+def test_document_states_the_tolerances_of_the_check():
+    stated = documented_tolerances()
+    assert stated == {item.name: (TOLERANCES[item.name], item.unit) for item in FIGURES}
+    assert f"{handcheck.RELATIVE * 100:g} %" in second_methods()
+
+
+def test_document_reader_refuses_a_garbled_table():
+    text = second_methods().replace("retention voltage  50 mV", "retention voltage  fifty")
+    with pytest.raises(AssertionError, match="retention voltage"):
+        documented_tolerances(text)
+    text = second_methods().replace("N-curve WTI", "N-curve XYZ")
+    assert "wti" not in documented_tolerances(text)
 
 
 # missing or garbled input
@@ -197,6 +273,17 @@ def test_report_names_its_run_and_lists_the_misses():
     assert f"- write trip at {B.label}: hand {300 + tolerance + 2.5:.1f} mV" in text
     assert "2.5 mV past the" in text
     assert "1 of 2" in text
+
+
+def test_report_states_the_rule_and_catches_a_factor_of_two_everywhere():
+    # 2 mV is far below the 15 mV tolerance, so only the relative bound catches a factor of 2 there
+    frame = frame_of([300.0, 2.0], [300.0, 2.0])
+    info = RunInfo("make hand", "0000000", False, 2, 3, 0.5)
+    text = handcheck.report_text(frame, SIZES, info, [TRIP], TOLERANCES, [A, B])
+    assert f"{handcheck.RELATIVE * 100:g} % of the ngspice value" in text
+    assert "what the hand model reaches" not in text
+    row = next(line for line in text.splitlines() if line.startswith("write trip "))
+    assert row.endswith("2 of 2")
 
 
 def test_report_lists_figures_that_were_not_compared():

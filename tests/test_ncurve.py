@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+import rawfiles
 from flux_octet import benches, ncurve
 from flux_octet.hand import ncurve as handncurve
 from flux_octet.hand.cell import Cell, CellError
@@ -36,12 +37,11 @@ def two_humps(first, second, low=(-35, -20)):
 
 
 def write(path, sweep=SWEEP, current=None, supply=VDD):
+    """The bench's raw file for a current into Q, which the forcing source carries negated."""
     current = curve() if current is None else current
     supplies = np.broadcast_to(supply, np.shape(sweep))
-    lines = [" v-sweep v(vdd) into_q"]
-    lines += [f" {x:.10e} {s:.10e} {i:.10e}" for x, s, i in zip(sweep, supplies, current)]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return rawfiles.write(path, {"v(v-sweep)": sweep, "v(vdd)": supplies,
+                                 "i(vforce_q)": -np.asarray(current)})
 
 
 def folder_with(tmp_path, **columns):
@@ -149,7 +149,7 @@ def test_zero_curve_fails():
                                            (-0.4e-3, True), (-0.6e-3, False)])
 def test_sweep_span_limits(tmp_path, shift, passes):
     # a sweep moved up starts late and one moved down stops early
-    path = write(tmp_path / "shifted.txt", sweep=SWEEP + shift)
+    path = write(tmp_path / "shifted.raw", sweep=SWEEP + shift)
     if passes:
         assert ncurve.read_curve(path, VDD).vdd == pytest.approx(VDD)
     else:
@@ -161,7 +161,7 @@ def test_sweep_span_limits(tmp_path, shift, passes):
 def test_sweep_step_limit(tmp_path, excess, passes):
     step = STEP + excess
     sweep = -BEYOND + step * np.arange(math.ceil((VDD + 2 * BEYOND) / step) + 1)
-    path = write(tmp_path / "stepped.txt", sweep=sweep, current=curve(sweep=sweep))
+    path = write(tmp_path / "stepped.raw", sweep=sweep, current=curve(sweep=sweep))
     if passes:
         assert len(ncurve.read_curve(path, VDD).sweep) == len(sweep)
     else:
@@ -172,7 +172,7 @@ def test_sweep_step_limit(tmp_path, excess, passes):
 @pytest.mark.parametrize("expected, passes", [(VDD + 0.9e-3, True), (VDD - 0.9e-3, True),
                                               (VDD + 1.1e-3, False), (VDD - 1.1e-3, False)])
 def test_supply_limit(tmp_path, expected, passes):
-    path = write(tmp_path / "supply.txt")
+    path = write(tmp_path / "supply.raw")
     if passes:
         assert ncurve.read_curve(path, expected).vdd == pytest.approx(VDD)
     else:
@@ -181,7 +181,7 @@ def test_supply_limit(tmp_path, expected, passes):
 
 
 def test_drifting_supply_fails(tmp_path):
-    path = write(tmp_path / "drift.txt", supply=VDD + 2e-3 * (SWEEP > 0.6))
+    path = write(tmp_path / "drift.raw", supply=VDD + 2e-3 * (SWEEP > 0.6))
     with pytest.raises(ncurve.NCurveError, match="not constant"):
         ncurve.read_curve(path)
 
@@ -190,44 +190,42 @@ def test_sweep_out_of_order_fails(tmp_path):
     sweep = SWEEP.copy()
     sweep[[500, 501]] = sweep[[501, 500]]
     with pytest.raises(ncurve.NCurveError, match="not strictly increasing"):
-        ncurve.read_curve(write(tmp_path / "order.txt", sweep=sweep))
+        ncurve.read_curve(write(tmp_path / "order.raw", sweep=sweep))
 
 
 # missing and garbled input
 
 def test_missing_file_fails(tmp_path, capsys):
     assert ncurve.main([str(tmp_path)]) == 1
-    assert "ncurve.txt: curve file not found" in capsys.readouterr().err
+    assert "ncurve.raw: raw file not found" in capsys.readouterr().err
 
 
-def test_empty_file_fails(tmp_path):
-    (tmp_path / ncurve.FILE).write_text("")
-    with pytest.raises(ncurve.NCurveError, match="empty"):
+def test_truncated_file_fails(tmp_path):
+    path = write(tmp_path / ncurve.FILE)
+    path.write_bytes(path.read_bytes()[:-100])
+    with pytest.raises(ncurve.NCurveError, match="ncurve.raw"):
         ncurve.margins(tmp_path, VDD)
 
 
-@pytest.mark.parametrize("bad, message", [
-    (" 0.4 1.2\n", "expected 3 columns"),
-    (" 0.4 1.2 3.1e-05 7\n", "expected 3 columns"),
-    (" 0.4 1.2 3.1e-0x\n", "not a number"),
-    (" 0.4 1.2 nan\n", "not finite"),
-    (" 0.4 inf 3.1e-05\n", "not finite"),
-])
-def test_garbled_line_fails(tmp_path, bad, message):
-    path = write(tmp_path / ncurve.FILE)
-    lines = path.read_text().splitlines(keepends=True)
-    lines[501] = bad
-    path.write_text("".join(lines))
-    with pytest.raises(ncurve.NCurveError, match=message):
+def test_one_point_fails(tmp_path):
+    write(tmp_path / ncurve.FILE, sweep=SWEEP[:1], current=curve()[:1])
+    with pytest.raises(ncurve.NCurveError, match="fewer than two points"):
         ncurve.margins(tmp_path, VDD)
 
 
-def test_garbled_header_fails(tmp_path):
-    path = write(tmp_path / ncurve.FILE)
-    lines = path.read_text().splitlines(keepends=True)
-    lines[0] = " v-sweep v(vdd)\n"
-    path.write_text("".join(lines))
-    with pytest.raises(ncurve.NCurveError, match="column names"):
+@pytest.mark.parametrize("bad", ["current", "supply"])
+def test_non_finite_value_fails(tmp_path, bad):
+    current, supply = curve(), np.full(len(SWEEP), VDD)
+    {"current": current, "supply": supply}[bad][501] = np.inf
+    write(tmp_path / ncurve.FILE, current=current, supply=supply)
+    with pytest.raises(ncurve.NCurveError, match="ncurve.raw: vector .* is not finite"):
+        ncurve.margins(tmp_path, VDD)
+
+
+def test_missing_vector_fails(tmp_path):
+    rawfiles.write(tmp_path / ncurve.FILE, {"v(v-sweep)": SWEEP, "v(vdd)": np.full(len(SWEEP), VDD),
+                                            "i(into_q)": curve()})
+    with pytest.raises(ncurve.NCurveError, match=r"ncurve.raw: no vector i\(vforce_q\)"):
         ncurve.margins(tmp_path, VDD)
 
 
@@ -260,7 +258,7 @@ def test_project_post_processing_raises_run_error(tmp_path):
     assert benches.post_figures(chosen, folder_with(tmp_path), VDD, tmp_path / "deck.sp")[
         "sinm_ua"] == pytest.approx(40.0)
     (tmp_path / ncurve.FILE).unlink()
-    with pytest.raises(runner.RunError, match="curve file not found"):
+    with pytest.raises(runner.RunError, match="raw file not found"):
         benches.post_figures(chosen, tmp_path, VDD, tmp_path / "deck.sp")
 
 

@@ -3,6 +3,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+import rawfiles
 from flux_octet import benches, butterfly, ncurve, netlist, plots
 from flux_octet.blocks.sizes import Size
 from flux_octet.plots import Plot, PlotError
@@ -12,11 +13,9 @@ SIZES = {"pu": Size(0.42, 0.15), "pd": Size(0.84, 0.15), "pg": Size(1.26, 0.15),
 PNG = b"\x89PNG\r\n\x1a\n"
 
 
-def sweep_file(tmp_path, header="v-sweep v(xdut.q) v(xdut.qb)", rows=None):
-    path = tmp_path / plots.WRITE_FILE
-    rows = rows if rows is not None else ["1.2 1.2 0.1", "0.6 1.1 0.15", "0.0 0.0 1.2"]
-    path.write_text("\n".join([header, *rows]) + "\n")
-    return path
+def sweep_file(tmp_path, names=plots.WRITE_VECTORS, rows=None):
+    rows = rows if rows is not None else [[1.2, 1.2, 0.1], [0.6, 1.1, 0.15], [0.0, 0.0, 1.2]]
+    return rawfiles.write(tmp_path / plots.WRITE_FILE, dict(zip(names, np.array(rows).T)))
 
 
 # inputs
@@ -27,21 +26,26 @@ def test_write_sweep_is_read(tmp_path):
     assert list(q) == [1.2, 1.1, 0.0] and list(qb) == [0.1, 0.15, 1.2]
 
 
-@pytest.mark.parametrize("header, rows, message", [
-    ("v-sweep v(xdut.qb) v(xdut.q)", None, "does not name"),
-    ("v-sweep v(xdut.q)", None, "does not name"),
-    ("v-sweep v(xdut.q) v(xdut.qb)", ["1.2 1.2 0.1", "0.6 1.1 x", "0 0 1.2"], "not numbers"),
-    ("v-sweep v(xdut.q) v(xdut.qb)", ["1.2 1.2 0.1", "0.6 1.1", "0 0 1.2"], "not numbers|do not match"),
-    ("v-sweep v(xdut.q) v(xdut.qb)", ["1.2 1.2 nan", "0.6 1.1 0.2", "0 0 1.2"], "do not match"),
-    ("v-sweep v(xdut.q) v(xdut.qb)", ["1.2 1.2 0.1"], "too few lines"),
+@pytest.mark.parametrize("names, rows, message", [
+    (("v(v-sweep)", "v(xdut.qb)", "v(xdut_b.q)"), None, r"no vector v\(xdut.q\)"),
+    (("v(v-sweep)", "v(xdut.q)"), [[1.2, 1.2], [0.6, 1.1], [0.0, 0.0]], r"no vector v\(xdut.qb\)"),
+    (plots.WRITE_VECTORS, [[1.2, 1.2, np.nan], [0.6, 1.1, 0.2], [0, 0, 1.2]], "not finite"),
+    (plots.WRITE_VECTORS, [[1.2, 1.2, 0.1]], "fewer than two points"),
 ])
-def test_garbled_write_sweep_fails(tmp_path, header, rows, message):
-    with pytest.raises(PlotError, match=message):
-        plots.read_write_sweep(sweep_file(tmp_path, header, rows))
+def test_garbled_write_sweep_fails(tmp_path, names, rows, message):
+    with pytest.raises(PlotError, match=f"write_trip.raw: .*{message}"):
+        plots.read_write_sweep(sweep_file(tmp_path, names, rows))
+
+
+def test_truncated_write_sweep_fails(tmp_path):
+    path = sweep_file(tmp_path)
+    path.write_bytes(path.read_bytes()[:-1])
+    with pytest.raises(PlotError, match="write_trip.raw"):
+        plots.read_write_sweep(path)
 
 
 def test_missing_write_sweep_fails(tmp_path):
-    with pytest.raises(PlotError, match="not found"):
+    with pytest.raises(PlotError, match="write_trip.raw: raw file not found"):
         plots.read_write_sweep(tmp_path / plots.WRITE_FILE)
 
 

@@ -86,7 +86,8 @@ class Cell:
                 return current
             # cap the nfet with its weak-inversion law, because the smoothed overdrive falls off
             # too slowly below threshold and cost the 1.2 V butterfly 30 mV at -40 C; the pfet's
-            # weak-inversion fit reaches into moderate inversion at -40 C and is too shallow
+            # alpha law already runs under its sweep from 0.45 V to threshold at -40 C, and a cap
+            # there moved the write trip at sf, 1.2 V, -40 C 8 mV further from ngspice
             return min(current, self.devices.leakage(kind, size, vgs, vds, vsb, dvth))
         if self.law == "square":
             return self.devices.square_current(kind, size, vgs, vds, vsb, dvth)
@@ -106,10 +107,17 @@ class Cell:
         return sign * current
 
     def into_node(self, side: int, vin: float, vout: float, bitline=None) -> float:
-        """Net current into the output of one side; bitline is None when WWL is low."""
+        """Net current into the output of one side, WWL at VDD when a bitline voltage is given.
+
+        Without one, WWL is low and the bitlines sit at VDD, as in hold, so the pass gate
+        still leaks into the node. That leak matters only in weak inversion, where it lifts
+        the low node of the retention test.
+        """
         pull_up, pull_down, gate = SIDES[side]
         current = self.channel(pull_up, vin, self.vdd, vout) - self.channel(pull_down, vin, vout, 0.0)
-        if bitline is not None:
+        if bitline is None:
+            current += self.channel(gate, 0.0, self.vdd, vout)
+        else:
             current += self.channel(gate, self.vdd, bitline, vout)
         if self.law == "weak":
             # near the retention voltage at -40 C the off devices carry less than the
@@ -304,7 +312,9 @@ def retention(devices, sizes, vmax, lobe_v=0.010, step_v=0.005, low_v=0.02) -> f
 
     Every device is in weak inversion at these supplies, so the lobes follow the inverter
     gain there, about (exp(VDD/2UT) - 1)/n for matched devices, and shrink on the side of
-    the stronger device otherwise. Bisection to step_v between low_v and vmax.
+    the stronger device otherwise. The gain takes the slope of the devices below their knee,
+    and the pass gates leak from the bitlines at VDD into the low nodes. Bisection to step_v
+    between low_v and vmax.
     """
     def holds(vdd):
         return min(Cell(devices, sizes, vdd, law="weak").hold_snm()) >= lobe_v

@@ -22,7 +22,7 @@ from .. import BUILD, rst
 from .. import kit as kitmod
 from .. import spec as specmod
 from ..blocks import cell, column, sa
-from ..spice import env, runner
+from ..spice import env, raw, runner
 
 TEMPLATE = "column_hand.sp.j2"
 RUNS = runner.RUNS / "hand" / "column"
@@ -32,7 +32,8 @@ SENSE_STAGES = 3  # SL1, SAG and SAI of the timer
 OUTPUT_STAGES = 6  # the latch's regeneration, OLG, OLI, the output latch's pass gate, XI, DOUT driver
 RAMP_V_PER_NS = 0.3
 SWITCH_STEP_V = 0.005
-SWITCH_FILE = "switch.txt"
+SWITCH_FILE = "switch.raw"
+SWITCH_VECTORS = ("v(v-sweep)", "i(vswitch)")
 EDGE = "20p"
 STEPS = 2000
 
@@ -178,16 +179,9 @@ def characterize(point, cell_netlist=EXTRACTED, tag: str = "") -> Inputs:
 
 
 def read_curve(path: Path) -> tuple:
-    """Voltage and current columns of the read-switch sweep."""
-    if not Path(path).is_file():
-        raise HandError(f"read-switch sweep {path} not found")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise HandError(f"{path}: {error}") from None
-    if data.shape[1] != 2:
-        raise HandError(f"{path}: expected two columns, found {data.shape[1]}")
-    return tuple(data[:, 0]), tuple(data[:, 1])
+    """IN voltage and the current that the read switch draws from IN."""
+    volts, source = raw.read(path, SWITCH_VECTORS, HandError)
+    return tuple(volts), tuple(-source)
 
 
 def inputs_from(figures: dict, vdd: float, curve: tuple) -> Inputs:

@@ -8,6 +8,7 @@ import math
 from dataclasses import dataclass, fields, replace
 
 import numpy as np
+from scipy.optimize import least_squares
 
 KINDS = ("nfet", "pfet")
 SURFACE_POTENTIAL_V = 0.8
@@ -108,24 +109,98 @@ class AlphaPower:
 
 @dataclass(frozen=True)
 class Subthreshold:
-    """Weak inversion: I0 (W/L) exp((Vgs - Vt + eta Vds) / (n UT)) (1 - exp(-Vds/UT)), where Vt
-    is the constant-current threshold (100 nA per square at the lowest fitted Vds)."""
+    """Weak inversion: I0 (W/L) exp((Vgs - Vt + eta Vds) / (n UT)) (1 - exp(-Vds/UT)), divided
+    by 1 + exp(ease (Vgs - Vk) / (n UT)), where Vt is the constant-current threshold (100 nA per
+    square at the lowest fitted Vds).
+
+    Above the knee Vk the slope eases from n to n / (1 - ease). The sky130 pfet needs the knee:
+    its slope is near 1.5 at the lowest gate voltages and near 2.7 from a few hundred mV below
+    threshold, so that one exponential through the whole weak range is too shallow at the
+    supplies of the retention test. The default knee lies far above any supply and leaves one
+    exponential.
+    """
 
     vt: float
     i0: float
     n: float
     dibl: float
+    knee: float = 10.0
+    ease: float = 0.5
 
     def at(self, w, l, vgs, vds, temp_c, dvth=0.0) -> float:
         ut = thermal_voltage(temp_c)
         exponent = (vgs - self.vt - dvth + self.dibl * vds) / (self.n * ut)
+        bend = self.ease * (vgs - dvth - self.knee) / (self.n * ut)
+        exponent -= bend + math.log1p(math.exp(-bend)) if bend > 0 else math.log1p(math.exp(bend))
         return self.i0 * (w / l) * math.exp(exponent) * -math.expm1(-vds / ut)
 
     def current(self, w, l, vgs, vds, temp_c, dvth=0.0):
         ut = thermal_voltage(temp_c)
+        vgs = np.asarray(vgs, dtype=float)
         vds = np.asarray(vds, dtype=float)
-        exponent = (np.asarray(vgs, dtype=float) - self.vt - dvth + self.dibl * vds) / (self.n * ut)
+        exponent = (vgs - self.vt - dvth + self.dibl * vds) / (self.n * ut)
+        exponent -= np.logaddexp(0.0, self.ease * (vgs - dvth - self.knee) / (self.n * ut))
         return self.i0 * (w / l) * np.exp(exponent) * (1 - np.exp(-vds / ut))
+
+
+# bounds of the weak-inversion fit: slope factor below the knee, and share of slope lost above it
+SLOPE_FACTOR = (1.0, 5.0)
+EASE = (0.0, 0.9)
+KNEE_STARTS = 3
+
+
+def fit_subthreshold(vgs, vds, per_square, vt: float, temp_c: float) -> Subthreshold:
+    """Weak-inversion law through channel currents per square (A), gmin already taken off.
+
+    The log of the current is fitted about the knee rather than about Vt, because the steep
+    slope below a low knee would otherwise tie I0 to n. The knee starts from KNEE_STARTS gate
+    voltages spread over the points, and the best of those fits is kept.
+    """
+    vgs, vds, per_square = (np.asarray(a, dtype=float) for a in (vgs, vds, per_square))
+    if not (vgs.shape == vds.shape == per_square.shape) or vgs.size < 6:
+        raise ModelError(f"too few subthreshold points to fit ({vgs.size})")
+    if not (np.all(per_square > 0) and np.all(vds > 0)) or not np.all(np.isfinite(vgs)):
+        raise ModelError("subthreshold points must be finite, with positive current and Vds")
+    if not vgs.max() > vgs.min():
+        raise ModelError("subthreshold points need more than one gate voltage")
+    ut = thermal_voltage(temp_c)
+    target = np.log(per_square / -np.expm1(-vds / ut))
+
+    matrix = np.column_stack([np.ones(vgs.size), vgs, vds])
+    (offset, slope, drain), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    if not slope > 0:
+        raise ModelError("subthreshold slope has the wrong sign")
+
+    def parts(p):
+        level, inverse, drain, knee, ease = p
+        above = vgs - knee
+        bend = ease * inverse * above
+        return level, inverse, drain, above, bend, ease
+
+    def residual(p):
+        level, inverse, drain, above, bend, _ = parts(p)
+        return level + inverse * above + drain * vds - np.logaddexp(0.0, bend) - target
+
+    def jacobian(p):
+        level, inverse, drain, above, bend, ease = parts(p)
+        share = 0.5 * (1 + np.tanh(0.5 * bend))
+        kept = 1 - ease * share
+        return np.column_stack([np.ones(vgs.size), above * kept, vds, -inverse * kept,
+                                -share * inverse * above])
+
+    low = [-np.inf, 1 / (SLOPE_FACTOR[1] * ut), -np.inf, float(vgs.min()), EASE[0]]
+    high = [np.inf, 1 / (SLOPE_FACTOR[0] * ut), np.inf, float(vgs.max()), EASE[1]]
+    inverse = float(np.clip(slope, low[1], high[1]))
+    best = None
+    for knee in np.linspace(low[3], high[3], KNEE_STARTS + 2)[1:-1]:
+        start = [offset + slope * knee + math.log(2.0), inverse, drain, knee, 0.3]
+        solved = least_squares(residual, start, jac=jacobian, bounds=(low, high))
+        if best is None or solved.cost < best.cost:
+            best = solved
+    level, inverse, drain, knee, ease = best.x
+    n = 1 / (inverse * ut)
+    return Subthreshold(vt=float(vt), i0=float(math.exp(level + inverse * (vt - knee))), n=float(n),
+                        dibl=float(drain * n * ut), knee=float(knee), ease=float(ease))
 
 
 @dataclass(frozen=True)
