@@ -19,7 +19,8 @@ port            direction  function
 ROW0 to ROW15   input      one-hot row select, captured at the starting clock edge
 CLK             input      a rising edge starts a cycle when READ or WRITE is captured high
 RESET           input      forces the timer idle, every WWL low, every RWL high and PRE_B
-                           low, and clears the input and output latches (DOUT = 0)
+                           low, and clears the input and output latches (DOUT = 0); its
+                           least time before the first clock edge is in Power-up and RESET
 READ            input      read the selected row
 WRITE           input      write the selected row (read first, then write back)
 SEL             input      column selected; with SEL low a write rewrites the cell's own data
@@ -167,6 +168,17 @@ Power-up and RESET
 Every latch of the column starts from RESET. A timer that comes up busy finishes the operation it
 holds. If it holds none, it waits for RESET, because nothing else ends the cycle. The
 ``column_powerup`` bench starts from that state.
+
+RESET must fall at least 2.075 ns before the rising CLK edge that starts the first cycle, both taken
+at 50 % of VDD at the column's pins. That is the shortest time that the project's runs cover for a
+read, in ``column_read``, whose first cycle is a read. For a write it is 1.975 ns, in
+``column_powerup``, and ``column_write`` also writes in its first cycle 2.075 ns after RESET. The
+runs are ``signoff run`` at commit 0d25e2a on the schematic (``column_read`` and ``column_powerup``
+at the five corners of the specification) and the report Column corners (``column_write`` at all 45
+points). An edge sooner after RESET may start no cycle: RESET holds the READ and WRITE latches clear
+and the start gate off, and an edge starts a cycle only once RESET is low and the input latches have
+captured READ or WRITE. The operation of a cycle that does not start is lost, and a lost read leaves
+DOUT at its value from before, 0 after RESET.
 
 Testbenches
 -----------

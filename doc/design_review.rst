@@ -11,7 +11,7 @@ stays open, and its item stands in ``signoff/pending`` with the rule it sets for
 The bit cell, the sense amplifier slice and the 16-row column (on its schematic) are built. The
 array is not. The review's second round (findings R10 to R14) came after the cell was built, and its
 third round (findings R15 to R20, the periphery and read-path plan) after the column was built on
-its schematic.
+its schematic. Finding R21 concerns the column description.
 
 First review
 ------------
@@ -295,3 +295,21 @@ exists, and the part's items stand in ``signoff/pending`` until then.
        within 10 % at tt.
      - Not yet covered. It comes with the timer's layout, with writeback_slack on the extracted
        tile (``z8t:spec:writeback_slack``).
+
+Column description
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R21
+     - A CLK edge soon after RESET falls may start no cycle; the documents gave no least time.
+     - medium
+     - The column description states the least time its runs cover, 2.075 ns.
+     - Stated in the column description (section Power-up and RESET).
