@@ -169,16 +169,13 @@ Every latch of the column starts from RESET. A timer that comes up busy finishes
 holds. If it holds none, it waits for RESET, because nothing else ends the cycle. The
 ``column_powerup`` bench starts from that state.
 
-RESET must fall at least 2.075 ns before the rising CLK edge that starts the first cycle, both taken
-at 50 % of VDD at the column's pins. That is the shortest time that the project's runs cover for a
-read, in ``column_read``, whose first cycle is a read. For a write it is 1.975 ns, in
-``column_powerup``, and ``column_write`` also writes in its first cycle 2.075 ns after RESET. The
-runs are ``signoff run`` at commit 0d25e2a on the schematic (``column_read`` and ``column_powerup``
-at the five corners of the specification) and the report Column corners (``column_write`` at all 45
-points). An edge sooner after RESET may start no cycle: RESET holds the READ and WRITE latches clear
-and the start gate off, and an edge starts a cycle only once RESET is low and the input latches have
-captured READ or WRITE. The operation of a cycle that does not start is lost, and a lost read leaves
-DOUT at its value from before, 0 after RESET.
+RESET must fall at least 2.075 ns before the rising CLK edge of the first cycle, both at 50 % of VDD
+at the column's pins. That is the least time at which the project's runs cover both a first read and
+a first write: ``column_read`` reads and ``column_write`` writes 2.075 ns after RESET, and
+``column_powerup`` writes 1.975 ns after it (``signoff run`` at commit 0d25e2a on the schematic at
+the five corners of the specification, and ``column_write`` at all 45 points in the report Column
+corners). An edge sooner after RESET may start no cycle (section Timer, step Start), and then the
+operation of that cycle is lost.
 
 Testbenches
 -----------
